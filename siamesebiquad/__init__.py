@@ -1,0 +1,1 @@
+"""Trim search and response measurements for the siamese biquad filter."""

@@ -1,0 +1,86 @@
+"""Tester trim search by transient at one corner, then the filter figures at the found code."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+from .errors import MeasurementError, SimulationError, TrimError
+from .figures import filter_figures
+from .measure import tone_lag
+from .spice import read_wrdata, run
+from .trim import search
+
+TONE_HZ = 7.5e6
+SETTLE_S = 0.4e-6
+CYCLES = 5
+ROOT = Path.cwd()
+
+
+def spiceinit(folder):
+    """ngspice reads .spiceinit from the folder it starts in."""
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\n"
+        "set ng_nomodcheck\n"
+        "set ngbehavior=hsa\n"
+        f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+
+
+def bench_deck(template, code, header, netlist):
+    """A bench deck with the corner's header and cells, at one trim code."""
+    lines = (ROOT / template).read_text().splitlines()
+    body = "\n".join(lines[1:])
+    body, count = re.subn(r"^\.param mode=(\d) code=\d+$", rf".param mode=\1 code={code}", body, flags=re.M)
+    if count != 1:
+        raise SimulationError(f"{template} has no single '.param mode=M code=N' line")
+    return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    spiceinit(folder)
+
+    def measure_lag(code):
+        name = f"tone_code{code:02d}"
+        work = folder / name
+        work.mkdir(exist_ok=True)
+        spiceinit(work)
+        deck = work / "tone.sp"
+        deck.write_text(bench_deck("benches/trim_tone.sp", code, header, netlist))
+        run(deck, work)
+        names = ["in_i", "out_i", "outp_i", "outn_i", "in_q", "out_q", "outp_q", "outn_q"]
+        data = read_wrdata(work / "tone", names)
+        lags = []
+        for channel in ("i", "q"):
+            signals = {"in": data[f"in_{channel}"], "out": data[f"out_{channel}"],
+                       "outp": data[f"outp_{channel}"], "outn": data[f"outn_{channel}"]}
+            lags.append(tone_lag(data["scale"], signals, TONE_HZ, vdd, CYCLES, settle_s=SETTLE_S))
+        print(f"# code {code}: lag I {lags[0]:.3f} deg, Q {lags[1]:.3f} deg")
+        return sum(lags) / len(lags)
+
+    try:
+        result = search(measure_lag)
+        sweep = folder / "sweep"
+        sweep.mkdir(exist_ok=True)
+        spiceinit(sweep)
+        deck = sweep / "function.sp"
+        deck.write_text(bench_deck("benches/function.sp", result.code, header, netlist))
+        run(deck, sweep)
+        figures = filter_figures(sweep)
+    except (MeasurementError, SimulationError, TrimError) as error:
+        print(f"trimmed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"trim_code = {result.code}")
+    print(f"trim_error_lsb = {result.error_lsb:.4f}")
+    print(f"trim_saturated = {int(result.saturated)}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
