@@ -1,10 +1,181 @@
-opamp probe
-.param x=1
-vd vdd 0 {vdd}
-r1 vdd 0 1k
+opamp block testbench: one opamp in the lowpass int1 integrator loop, with its bias
+
+* supplies and bias
+vdd vdd 0 {vdd}
+vcm vcm 0 {0.39*vdd}
+ibias vdd ibias 10u
+rbias vdd ibias 10meg
+xbias ibias ib ib2 ib3 ib4 vdd 0 bias
+rib2 vdd ib2 10k
+rib3 vdd ib3 10k
+rib4 vdd ib4 10k
+vidd vdd vdda 0
+xdut inp inn outp outn vcm ib vdda 0 opamp
+
+* loop probes
+* The differential loop is broken at the outputs with a Tian probe (series voltage and shunt current
+* injection, both antisymmetric). The probes carry no signal outside the loop-gain runs.
+vtp outp loadp dc 0 ac 0
+vtn outn loadn dc 0 ac 0
+itp 0 outp dc 0 ac 0
+itn 0 outn dc 0 ac 0
+
+* next-stage loads (altered to the polyphase int2 case later)
+rlp loadp vcm 3k
+rln loadn vcm 3k
+clp loadp 0 1p
+cln loadn 0 1p
+xnextp vdd loadp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.15
+xnextn vdd loadn vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.15
+
+* integrator feedback and summing nodes
+cfp loadp rzp 2.5p
+rzp rzp sump 450
+cfn loadn rzn 2.5p
+rzn rzn sumn 450
+rsp sump vcm 2.1k
+rsn sumn vcm 2.1k
+csp sump 0 0.3p
+csn sumn 0 0.3p
+rswp sump inn 1m
+rswn sumn inp 1m
+
+* DC feedback, open above a few mHz
+ldcp loadp sump 1meg
+ldcn loadn sumn 1meg
+ldcip loadp inn 1meg
+ldcin loadn inp 1meg
+
+* open-loop drive, connected only for the gain and noise runs
+vin vind 0 dc 0 ac 0
+einp vinp vcm vind 0 0.5
+einn vinn vcm vind 0 -0.5
+cinp vinp inp 1e-18
+cinn vinn inn 1e-18
+
+* common-mode loop break
+* A 1 F capacitor forces cmfb for AC only, so the DC point stays closed-loop. The run is repeated with
+* the sense node avg grounded for AC, which removes the error amplifier's return current.
+vfcm fcm 0 dc 0 ac 0
+cfcm fcm xdut.cmfb 1e-18
+cavg xdut.avg 0 1e-18
+
+.nodeset v(outp)={0.39*vdd} v(outn)={0.39*vdd} v(inp)={0.39*vdd} v(inn)={0.39*vdd}
+
+* start-up state: outputs and inputs at VDD, stage-1 outputs and cmfb at ground
+.ic v(outp)={vdd} v(outn)={vdd} v(inp)={vdd} v(inn)={vdd} v(xdut.d1p)=0 v(xdut.d1n)=0 v(xdut.cmfb)=0
+
 .control
+save outp outn vcm xdut.d1p xdut.d1n vidd#branch vtp#branch vfcm#branch inoise_spectrum onoise_spectrum
+
+* operating point
 op
-let a = 1
-print a
+let idd_ma = 1e3*i(vidd)
+let stage1_cm_v = (v(xdut.d1p) + v(xdut.d1n))/2
+let cm_error_mv = 1e3*((v(outp) + v(outn))/2 - v(vcm))
+let iout_p_ua = 1e6*@m.xdut.xmoutp.msky130_fd_pr__nfet_01v8[id]
+let iout_n_ua = 1e6*@m.xdut.xmoutn.msky130_fd_pr__nfet_01v8[id]
+print idd_ma stage1_cm_v cm_error_mv iout_p_ua iout_n_ua
+
+* open-loop gain with the feedback network as load
+alter @rswp[resistance] = 1e12
+alter @rswn[resistance] = 1e12
+alter @cinp[capacitance] = 1
+alter @cinn[capacitance] = 1
+alter @vin[acmag] = 1
+ac dec 20 1 10g
+let gain_db = db(v(outp) - v(outn))
+meas ac dc_gain_db find gain_db at=10
+meas ac ugf_hz when gain_db=0 cross=last
+let gbw_mhz = ugf_hz/1e6
+print gbw_mhz
+
+* input noise at 1 MHz
+noise v(outp,outn) vin lin 1 1meg 1meg
+let noise_nv = 1e9*inoise_spectrum
+print noise_nv
+alter @vin[acmag] = 0
+alter @rswp[resistance] = 1m
+alter @rswn[resistance] = 1m
+alter @cinp[capacitance] = 1e-18
+alter @cinn[capacitance] = 1e-18
+
+* differential loop gain, lowpass int1 then polyphase int2 at code 0
+let polyphase = 0
+foreach case lp pp
+  if polyphase
+    alter @cfp[capacitance] = 1.875p
+    alter @cfn[capacitance] = 1.875p
+    alter @rsp[resistance] = 22k
+    alter @rsn[resistance] = 22k
+    alter @rlp[resistance] = 40k
+    alter @rln[resistance] = 40k
+  end
+  alter @vtp[acmag] = 1
+  alter @vtn[acmag] = 1
+  alter @vtn[acphase] = 180
+  ac dec 20 1k 10g
+  let vx = v(outp)
+  let ix = i(vtp)
+  set vplot = $curplot
+  alter @vtp[acmag] = 0
+  alter @vtn[acmag] = 0
+  alter @itp[acmag] = 1
+  alter @itn[acmag] = 1
+  alter @itn[acphase] = 180
+  ac dec 20 1k 10g
+  let vxi = {$vplot}.vx
+  let ixv = {$vplot}.ix
+  let loop = -1/(1 - 1/(2*(ixv*v(outp) - vxi*i(vtp)) + vxi + i(vtp)))
+  let loop_db = db(loop)
+  let loop_ph = 180/pi*cph(loop)
+  meas ac fc_{$case}_hz when loop_db=0 cross=last
+  meas ac ph_{$case}_raw find loop_ph when loop_db=0 cross=last
+  let pm_{$case}_deg = 180 + ph_{$case}_raw - 360*floor((loop_ph[0] + 180)/360)
+  print pm_{$case}_deg
+  alter @itp[acmag] = 0
+  alter @itn[acmag] = 0
+  alter @itn[acphase] = 0
+  alter @vtn[acphase] = 0
+  let polyphase = 1
+end
+alter @cfp[capacitance] = 2.5p
+alter @cfn[capacitance] = 2.5p
+alter @rsp[resistance] = 2.1k
+alter @rsn[resistance] = 2.1k
+alter @rlp[resistance] = 3k
+alter @rln[resistance] = 3k
+
+* common-mode loop gain, broken at cmfb: T = i(free)/i(no return) - 1
+alter @cfcm[capacitance] = 1
+alter @vfcm[acmag] = 1
+ac dec 20 1k 10g
+let i_free = i(vfcm)
+set fplot = $curplot
+alter @cavg[capacitance] = 1
+ac dec 20 1k 10g
+let i_ret = {$fplot}.i_free
+let cmloop = i_ret/i(vfcm) - 1
+let cm_db = db(cmloop)
+let cm_ph = 180/pi*cph(cmloop)
+meas ac fc_cm_hz when cm_db=0 cross=last
+meas ac ph_cm_raw find cm_ph when cm_db=0 cross=last
+let pm_cm_deg = 180 + ph_cm_raw - 360*floor((cm_ph[0] + 180)/360)
+print pm_cm_deg
+alter @cavg[capacitance] = 1e-18
+alter @vfcm[acmag] = 0
+alter @cfcm[capacitance] = 1e-18
+
+* start-up from VDD as a follower, the DC paths shorted
+alter @ldcp[inductance] = 1n
+alter @ldcn[inductance] = 1n
+alter @ldcip[inductance] = 1n
+alter @ldcin[inductance] = 1n
+tran 2n 5u
+let out_cm = (v(outp) + v(outn))/2
+meas tran startup_cm_v find out_cm at=5u
+let startup_cm_error_mv = 1e3*(startup_cm_v - v(vcm)[0])
+print startup_cm_error_mv
 .endc
+
 .end

@@ -1,11 +1,11 @@
 * channel: one Tow-Thomas biquad, lowpass and polyphase resistor sets
 .subckt channel inp inn outp outn o1p o1n s1p s1n s2p s2n vcm ib1 ib2 pp ppb
 + b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd vss
-+ ri_lp=7600 rq_lp=5100 rw1_lp=7600 rw2_lp=8200 ri_pp=127300 rq_pp=90000 rw_pp=127300 rz1=420 rz2=420
++ ri_lp=6243 rq_lp=4896 rw1_lp=7247 rw2_lp=7819 ri_pp=125050 rq_pp=88531 rw_pp=125222
 
 * integrators
-xint1 s1p s1n o1p o1n vcm ib1 b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd vss integrator rz={rz1}
-xint2 s2p s2n outp outn vcm ib2 b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd vss integrator rz={rz2}
+xint1 s1p s1n o1p o1n vcm ib1 b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd vss integrator
+xint2 s2p s2n outp outn vcm ib2 b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd vss integrator
 
 * drawn unit lengths, w = 1.41 um, head 221 Ohm, body 230.7 Ohm/um at tt
 .param l_ri_lp = {(2*ri_lp - 221)/230.7 - 0.247}

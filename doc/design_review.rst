@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and by arithmetic on small
+network models of its values; no circuit was simulated for the review. A second
+reading of the plan and the specification added the cases S1 and S2. Each
+finding below was fixed in the plan or in the design, and no limit was eased.
+The last column names the test or run that covers it, and the notes under the
+table say what each run has shown so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A finite-GBW opamp adds Gsum/(2 pi GBW) across each Cf. That is about
+       +16% at lowpass int1 and +5% at int2 but only +2.5% and +1.7% in
+       polyphase mode, so a lowpass trim would leave the polyphase centre near
+       2.2 MHz and the lowpass corner at the edge of its window.
+     - high
+     - Lowpass resistors scaled per summing node for the GBW term and the
+       summing-node capacitance, so that one code centres both modes at tt;
+       loaded GBW held within 15% of 150 MHz.
+     - ``function`` and ``trimmed`` at tt; ``opamp`` bench (``gbw_mhz``).
+   * - R2
+     - The lowpass Q came out 6 to 10% high from the int1/int2 asymmetry of R1,
+       Rz sized for Cnom, the summing-node capacitance and switch resistance,
+       which moves the -3 dB point after trim to about 8 MHz.
+     - high
+     - Rq compensated for the asymmetry, Rz sized with Cin, Q budget counts all
+       four terms.
+     - ``trimmed`` (``lp_f3db_mhz``); ``integrator`` bench at codes 0, 14, 31.
+   * - R3
+     - Bits switched at the summing node and parked at vcm put Rz in series
+       with the whole array, so the lead was Rz x 1.3 Cnom at every code and
+       int2 lost phase margin in polyphase mode at code 0.
+     - high
+     - ``trim_cap`` with every top plate on ``out``, on bits to the bus ``x``,
+       off bits shorted back to ``out``, and Rz from ``x`` to the summing node.
+     - ``integrator`` bench; ``loopgain`` per position at codes 0 and 31.
+   * - R4
+     - Clearing a bit whenever the lag exceeds 90 degrees ends up to one whole
+       step from the target, 2.4% at code 0.
+     - high
+     - The search ends by measuring the next code up and keeping the nearer.
+     - ``tests/test_trim.py`` (crossings at k+0.2 and k+0.8, both orders);
+       ``trimmed`` (``trim_error_lsb``).
+   * - R5
+     - With CMFB on the output stage alone, the first-stage common mode is a
+       difference of two currents, and a 2% imbalance moves the output current
+       by a factor of five or cuts it off.
+     - high
+     - The CMFB error amplifier drives the first-stage NMOS loads at ``cmfb``;
+       output PMOS sources biased from the local diode.
+     - ``opamp`` bench (``stage1_cm_v``, ``iout_p_ua``, ``iout_n_ua``);
+       ``power``; ``startup``; ``loopgain`` (``pm_cm_deg``).
+   * - R6
+     - A common-mode probe at the output pins leaves the CMFB loop closed inside
+       the opamp, so it finds no crossing or measures another loop.
+     - high
+     - The common-mode Tian probe opens the loop at the net ``cmfb``.
+     - ``loopgain``; ``make r6-check`` (loopgain on a copy with the CMFB
+       compensation removed).
+   * - R7
+     - The margin was sized at lowpass int1, but int2 in polyphase mode at
+       code 0 with the bench load is the worst position.
+     - medium
+     - Margin budget at every position, both modes, codes 0 and 31.
+     - ``loopgain`` prints every position's margin.
+   * - R8
+     - At fast_hot the array had under one code to spare at the top.
+     - medium
+     - Resistors centred on the corner spread with two codes spare at each end;
+       the res-low/cap-low and res-high/cap-high crossings are run.
+     - ``trimmed`` at slow_cold and fast_hot (``trim_code``,
+       ``trim_saturated``); crossing runs, not built yet.
+   * - R9
+     - The drawn opamp's configuration had no locked limits of its own.
+     - low
+     - Its limits are locked when the layout step starts.
+     - Not built yet (layout step).
+   * - R10
+     - With the 1 kOhm bench source the thermal noise is near 155 uVrms, not
+       135, before flicker noise.
+     - low
+     - Noise budget counts the source; the stretch row is marginal.
+     - ``noise`` at tt.
+   * - S1
+     - A second stable state with every opamp output at VDD: the resistors hold
+       the input gates high, the PMOS pair is off, and the CMFB can only turn
+       the NMOS loads off. One supply ramp need not find it.
+     - high
+     - A start-up path in ``opamp`` raises the first-stage outputs when the
+       pair is off; ``startup`` also pulls every input to VDD for 2 us after
+       power-up and checks recovery, in both modes.
+     - ``startup`` (``cm_error_*`` per mode and event); ``opamp`` bench
+       (``startup_cm_error_mv``).
+   * - S2
+     - The image and frequency figures did not say which output they judge,
+       so a Q channel with a 6% gain error could pass on outI alone.
+     - medium
+     - ``image_db`` is the worse of outI and outQ, never the complex
+       component, and the lowpass corner and polyphase centre come from the
+       channel farther from its target.
+     - ``tests/test_response.py`` (worse channel in both orders); ``function``
+       and ``trimmed`` print both channels. The model is not built yet and
+       must use the same definition.
