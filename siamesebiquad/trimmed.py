@@ -12,8 +12,8 @@ from .spice import read_wrdata, run
 from .trim import search
 
 TONE_HZ = 7.5e6
-SETTLE_S = 0.4e-6
-CYCLES = 5
+SETTLE_S = 0.3e-6
+CYCLES = 4
 ROOT = Path.cwd()
 
 

@@ -78,9 +78,9 @@ xmsrcn9 outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=10
 
 * Miller compensation
 xccp d1p zp sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.07 pF, gm1 is about 1.3 mS
-xrzp zp outp vss sky130_fd_pr__res_high_po w=1.41 l=1 $ 510 Ohm, zero in the left half plane
+xrzp zp outp vss sky130_fd_pr__res_high_po w=1.41 l=2.26 $ 800 Ohm, zero in the left half plane near the loaded crossover
 xccn d1n zn sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.07 pF, gm1 is about 1.3 mS
-xrzn zn outn vss sky130_fd_pr__res_high_po w=1.41 l=1 $ 510 Ohm, zero in the left half plane
+xrzn zn outn vss sky130_fd_pr__res_high_po w=1.41 l=2.26 $ 800 Ohm, zero in the left half plane near the loaded crossover
 
 * common-mode sense
 xravgp outp avg vss sky130_fd_pr__res_high_po w=1.41 l=433 $ 100 kOhm, light load on the outputs
