@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from .errors import MeasurementError, SimulationError, TrimError
-from .figures import filter_figures
+from .figures import filter_figures, report
 from .measure import tone_lag
 from .spice import read_wrdata, run
 from .trim import search
@@ -69,7 +69,7 @@ def main():
         deck = sweep / "function.sp"
         deck.write_text(bench_deck("benches/function.sp", result.code, header, netlist))
         run(deck, sweep)
-        figures = filter_figures(sweep)
+        figures, missing = filter_figures(sweep)
     except (MeasurementError, SimulationError, TrimError) as error:
         print(f"trimmed: {error}", file=sys.stderr)
         return 1
@@ -77,8 +77,7 @@ def main():
     print(f"trim_code = {result.code}")
     print(f"trim_error_lsb = {result.error_lsb:.4f}")
     print(f"trim_saturated = {int(result.saturated)}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    report(figures, missing)
     return 0
 
 
