@@ -88,16 +88,17 @@ xravgn outn avg vss sky130_fd_pr__res_high_po w=1.41 l=433 $ 100 kOhm, light loa
 
 * common-mode loop compensation
 * These cancel the pole of the sense resistors with the error amplifier input at about 40 MHz.
-* Without them the common-mode phase margin falls below 50 degrees at every corner.
-xccmp outp avg sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
-xccmn outn avg sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
+* Without them the common-mode phase margin falls below 50 degrees at every corner, and 0.3 pF
+* rather than 0.2 pF keeps int2 above 55 degrees at slow_cold.
+xccmp outp avg sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.3 pF
+xccmn outn avg sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.3 pF
 
 * common-mode error amplifier
 * The pair is degenerated between two tails. This lowers the loop gain without a DC drop in the
 * 0.15 V of tail headroom.
 xmcmtaila cmsa ib vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 4 units, 40 uA
 xmcmtailb cmsb ib vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 4 units, 40 uA
-xrcm cmsa cmsb vss sky130_fd_pr__res_high_po w=1.41 l=40 $ 9.5 kOhm, common-mode crossover near 18 MHz
+xrcm cmsa cmsb vss sky130_fd_pr__res_high_po w=1.41 l=80 $ 18.7 kOhm, common-mode crossover near 26 MHz in the filter, 40 mV worst CM error
 xmcma cmfb avg cmsa cmsa sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion at the same headroom as the main pair
 xmcmb cmdum vcm cmsb cmsb sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion at the same headroom as the main pair
 
