@@ -2,7 +2,7 @@ CONFIG := signoff/siamesebiquad.toml
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all trim test pytest signoff bench r6-check clean
+.PHONY: all trim test pytest signoff bench blocks r6-check clean
 
 all: trim
 
@@ -14,6 +14,12 @@ trim:
 # one bench at one corner while designing: make bench BENCH=loopgain CORNER=tt
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# block benches that no row uses, recorded at one corner
+blocks:
+	signoff sim $(CONFIG) opamp --corner $(CORNER)
+	signoff sim $(CONFIG) switches --corner $(CORNER)
+	signoff sim $(CONFIG) integrator --corner $(CORNER)
 
 test: pytest signoff
 

@@ -10,18 +10,19 @@ resistor sets switch to a 7.5 MHz second-order Butterworth lowpass for
 zero-IF. One 5-bit code on all eight feedback capacitors is set on the tester.
 
 ```
-            +----------- Rw (crossed) ------------+
-            v                                     |
- inI --Ri--(+)--[int1 I]--Rw-->(+)--[int2 I]--+---+--> outI
-            ^  Rq around int1   ^              |
-            |  Rc from +Q       |  Rc from +Q  |
-            |  Rc from -I       |  Rc from -I  |
- inQ --Ri--(+)--[int1 Q]--Rw-->(+)--[int2 Q]--+---+--> outQ
-            ^                                     |
-            +----------- Rw (crossed) ------------+
+            +------------- Rw, crossed (-outI) ---------------+
+            |                                                 |
+            v                                                 |
+ inI --Ri--(S1)--[int1 I]--+--Rw-->(S2)--[int2 I]-------------+--> outI
+            ^      |       |        ^
+            |      +--Rq---+        |
+            +--Rc-- +int1 Q         +--Rc-- +int2 Q
 
- integrator = opamp with CMFB + two trim_cap + two Rz
- ctrl: mode, trim4..0 -> gate drives    bias: ibias -> four opamps    vcm_ref -> vcm
+ inQ --Ri--(S1)--[int1 Q]--+--Rw-->(S2)--[int2 Q]-------------+--> outQ
+            the same, with Rc from -int1 I and -int2 I
+
+ integrator: opamp with CMFB, two trim_cap, two Rz     ctrl: mode, trim4..0 to gate drives
+ bias: ibias to the four opamps                         vcm_ref: vcm to every CMFB and the vcm pin
 ```
 
 ## Results
