@@ -30,8 +30,11 @@ Common-mode loop margin
    The larger loads put a pole near 40 MHz at ``cmfb`` and the CMFB margin
    fell to 36 to 53 degrees. The error amplifier pair is now degenerated
    between two tails, and 0.2 pF across each sensing resistor cancels the
-   sense pole. Removing those two capacitors drops ``pm_cm_deg`` to 43.7
-   degrees at tt in the ``opamp`` bench.
+   sense pole. In the filter, ``loopgain`` then read 54.98 degrees for int2 at
+   slow_cold. The capacitors went from 0.2 to 0.3 pF and the degeneration
+   from 9.5 to 18.7 kOhm, which gives 57.1 degrees there. At 35 kOhm the margin
+   was 58.5 degrees, but the output common-mode error rose to 61 mV at
+   fast_hot, over the 50 mV row, so 18.7 kOhm (39 mV) was kept.
 
 Common-mode error
    With a plain diode at ``cmfb`` the output common mode moved by about
@@ -51,7 +54,9 @@ Loop margin at the worst position
    ``loopgain`` put the worst margin at int2 in polyphase mode at code 31
    (52 degrees at tt), not at code 0. A larger Cf raises the feedback factor
    and the crossover. The nulling resistors went from 510 to 800 Ohm, which
-   moved that position to about 60 degrees at the same crossover.
+   raised that position to 59.7 degrees at the same crossover in a single
+   ``loopgain`` deck. After the later Rz and CMFB changes it reads 57.9
+   degrees at tt and 57.0 degrees at slow_cold in the CI run.
 
 Rz against margin
    Raising the integrator Rz from 420 to 560 Ohm cancelled the integrator lag
@@ -74,8 +79,8 @@ Lowpass corner with the ideal values
 Residual lag over the code range
    The phase lead is Rz times the switched-in capacitance, which spans 1.73:1
    over the code range, while the opamp lag hardly moves with the code. With
-   one Rz the integrator phase error at 7.5 MHz is -34, -11 and +13 mrad at
-   codes 0, 14 and 31 at tt (``integrator`` bench), so the 0.2 ns budget
+   one Rz the integrator phase error at 7.5 MHz is -34.7, -10.5 and +14.2 mrad
+   at codes 0, 14 and 31 at tt (``integrator`` bench), so the 0.2 ns budget
    (about 10 mrad) cannot hold at every code of one corner. It only has to
    hold at the code each corner trims to, because Rz and the resistors track
    and the trim keeps R Cf constant. The ``trimmed`` runs at slow_cold

@@ -110,3 +110,67 @@ table say what each run has shown so far.
      - ``tests/test_response.py`` (worse channel in both orders); ``function``
        and ``trimmed`` print both channels. The model is not built yet and
        must use the same definition.
+
+What the runs have shown
+------------------------
+
+All figures are from the schematic at tt unless a corner is named. The row
+figures are from the CI run of ``signoff run`` on the design of commit d584b2b;
+the block figures are from ``make blocks`` and ``make r6-check`` on the same
+design, run once each and not in CI.
+
+R1
+   The ``opamp`` bench reads a loaded GBW of 161 MHz at tt. ``function`` at
+   code 14 gives 7.499 MHz and ``trimmed`` centres the polyphase mode at
+   2.000 MHz at tt with the same code. At slow_cold and fast_hot the GBW is
+   238 and 134 MHz, outside the 15% budget. The polyphase centre after trim
+   still lands at 1.966 and 2.041 MHz, so the rows hold, and the budget miss
+   is listed in ``signoff/pending`` for the corner work.
+
+R2, R3
+   The ``integrator`` bench gives -34.7, -10.5 and +14.2 mrad of phase error at
+   7.5 MHz at codes 0, 14 and 31. The spread follows Rz times the switched-in
+   capacitance, which the R3 topology makes proportional to the code, so the
+   0.01 rad criterion cannot hold at every code of one corner (see the design
+   notes). The lowpass corner after trim is 7.32 to 7.70 MHz over the three
+   corners. The integrator run at slow_cold and fast_hot belongs to the
+   corner work.
+
+R4
+   ``tests/test_trim.py`` passes, with crossings at k+0.2 and k+0.8 for
+   thirteen values of k. The search error after trim is 0.04, 0.01 and 0.38 LSB
+   at tt, slow_cold and fast_hot.
+
+R5
+   The ``opamp`` bench prints a first-stage common mode of 0.734 V and 448 uA
+   in each output stage at tt (within 20% of 500 uA), 493 uA at slow_cold and
+   452 uA at fast_hot. The runs over mismatch samples and crossings belong to
+   the corner work.
+
+R6
+   Each probe's loop gain crosses 0 dB once in ``loopgain`` at the three
+   corners (``crossings_*`` figures). On a copy with the CMFB compensation
+   removed (``make r6-check``), ``pm_cm_deg`` falls to 45.2 degrees at tt,
+   against 58.1 degrees on the design.
+
+R7
+   The worst position is int2 in polyphase mode at code 31, not code 0: 57.0
+   degrees at slow_cold, 57.9 at tt and 57.9 at fast_hot.
+
+R8
+   The search finds codes 14, 4 and 29 at tt, slow_cold and fast_hot, so there
+   are 4 codes spare at the bottom and 2 at the top. The crossing runs are not
+   done yet.
+
+R10
+   ``noise`` reads 121 uVrms at tt, below the 150 uVrms stretch goal.
+
+S1
+   ``startup`` runs the supply ramp and a start from every opamp output at VDD
+   in both modes, and every case settles within 40 mV of vcm (39.3 mV worst,
+   fast_hot).
+
+S2
+   The planted fault ``rc_polarity`` shows the case: with the Rc of the Q
+   second integrator reversed, outI still reads 36.2 dB of image attenuation
+   while outQ reads -22.2 dB, and ``function_image`` fails on the outQ figure.
