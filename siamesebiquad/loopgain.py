@@ -150,7 +150,8 @@ def phase_margin(freq, gain):
         if magnitude[k] >= 1 > magnitude[k + 1]:
             share = np.log(magnitude[k]) / (np.log(magnitude[k]) - np.log(magnitude[k + 1]))
             at = phase[k] + share * (phase[k + 1] - phase[k])
-            margins.append(180 + (at + 180) % 360 - 180)
+            # measured from -180 degrees in [-180, 180), so a loop past -180 reads negative
+            margins.append(at % 360 - 180)
     rises = sum(1 for k in range(len(freq) - 1) if magnitude[k] < 1 <= magnitude[k + 1])
     if not margins:
         raise MeasurementError("the loop gain never falls through 0 dB in the sweep")

@@ -74,20 +74,19 @@ def test_missing_sweep_fails(tmp_path):
         filter_figures(tmp_path)
 
 
-def test_garbled_sweep_fails(tmp_path):
-    write_filter(tmp_path)
-    path = tmp_path / "polyphase_neg"
-    lines = path.read_text().splitlines()
+def garble(lines):
     lines[10] = lines[10].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(MeasurementError):
-        filter_figures(tmp_path)
+    return lines
 
 
-def test_sweeps_on_different_points_fail(tmp_path):
+def drop_last_point(lines):
+    return lines[:-1]
+
+
+@pytest.mark.parametrize("damage", [garble, drop_last_point])
+def test_damaged_image_sweep_fails(tmp_path, damage):
     write_filter(tmp_path)
     path = tmp_path / "polyphase_neg"
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:-1]) + "\n")
+    path.write_text("\n".join(damage(path.read_text().splitlines())) + "\n")
     with pytest.raises(MeasurementError):
         filter_figures(tmp_path)

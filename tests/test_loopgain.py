@@ -67,6 +67,17 @@ def test_phase_margin_catches_a_factor_of_two_in_the_second_pole():
     assert far[0] - near[0] > 10
 
 
+def test_phase_margin_of_a_loop_past_minus_180_is_negative():
+    freq = np.logspace(3, 10, 701)
+    delay = np.exp(-2j * np.pi * freq * 3e-9)
+    gain = two_pole(freq) * delay
+    margins, _ = phase_margin(freq, gain)
+    crossing = freq[np.argmax(np.abs(gain) < 1)]
+    expected = 180 - 90 - np.degrees(np.arctan(crossing / 3e8)) - 360 * crossing * 3e-9
+    assert expected < 0
+    assert margins[0] == pytest.approx(expected, abs=1.5)
+
+
 def test_phase_margin_refuses_a_loop_that_never_crosses():
     freq = np.logspace(3, 6, 31)
     with pytest.raises(MeasurementError):
