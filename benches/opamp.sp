@@ -25,8 +25,8 @@ rlp loadp vcm 3k
 rln loadn vcm 3k
 clp loadp 0 1p
 cln loadn 0 1p
-xnextp vdd loadp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.15
-xnextn vdd loadn vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.15
+xnextp vdd loadp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xnextn vdd loadn vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100.6 ps=100.6
 
 * integrator feedback and summing nodes
 cfp loadp rzp 2.5p

@@ -62,7 +62,8 @@ run.
 | Run | CPU time |
 |---|---|
 | one trim transient (0.9 us of the whole macro) | 10 s |
-| the `function` deck (two operating points, three AC sweeps of the whole macro) | 13 s |
+| one AC sweep of the whole macro, 248 points | 0.7 s, after 4.3 s to load the models and find the operating point |
+| the `function` deck (two operating points, three AC sweeps) | 13 s |
 | one `trimmed` point (five or six transients and one `function` deck) | about 65 s |
 | one `loopgain` corner (four decks, 64 AC sweeps) | about 4 min |
 | the whole `signoff run` | 55 min of CPU, 9.4 min on 8 cores |
@@ -84,7 +85,10 @@ then the whole sign-off run. `.ci/run` calls this command:
     make test
 
 `make bench BENCH=loopgain CORNER=tt` runs one bench at one corner while
-designing.
+designing. `make blocks` runs the block benches that no row uses (`opamp`,
+`switches`, `integrator`), and `make r6-check` runs `loopgain` at tt on a copy
+whose CMFB compensation is removed. That run is expected to miss the
+common-mode margin row, so the target ends with an error.
 
 ## What it needs
 
