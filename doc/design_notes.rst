@@ -3,7 +3,9 @@ Design notes
 
 Each entry is a failure met while building the first cut at transistor level,
 with its cause and the fix. Figures are from the schematic, at tt unless a
-corner is named, from single ``signoff sim`` runs of the bench named.
+corner is named, from single ``signoff sim`` runs of the bench named. Figures
+of earlier versions of a block come from development runs of the same bench on
+that version, whose outputs were not kept.
 
 Opamp
 -----

@@ -8,8 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .errors import MeasurementError, SimulationError
-from .spice import read_wrdata, run
-from .trimmed import ROOT, spiceinit
+from .spice import ROOT, read_wrdata, run, spiceinit
 
 POSITIONS = {1: "int1i", 2: "int2i", 3: "int1q", 4: "int2q"}
 PATHS = {1: "xdut.xchi.xint1", 2: "xdut.xchi.xint2", 3: "xdut.xchq.xint1", 4: "xdut.xchq.xint2"}

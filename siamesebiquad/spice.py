@@ -18,6 +18,18 @@ LOG_FAULTS = (
     "is not available or has zero length",
 )
 
+# command benches start in the project's root
+ROOT = Path.cwd()
+
+
+def spiceinit(folder):
+    """Single-threaded ngspice that finds the project's files; it reads .spiceinit where it starts."""
+    (Path(folder) / ".spiceinit").write_text(
+        "set num_threads=1\n"
+        "set ng_nomodcheck\n"
+        "set ngbehavior=hsa\n"
+        f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+
 
 def run(deck_path, folder, timeout_s=600):
     deck = Path(deck_path).resolve()

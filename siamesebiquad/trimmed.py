@@ -8,22 +8,12 @@ from pathlib import Path
 from .errors import MeasurementError, SimulationError, TrimError
 from .figures import filter_figures, report
 from .measure import tone_lag
-from .spice import read_wrdata, run
+from .spice import ROOT, read_wrdata, run, spiceinit
 from .trim import search
 
 TONE_HZ = 7.5e6
 SETTLE_S = 0.3e-6
 CYCLES = 4
-ROOT = Path.cwd()
-
-
-def spiceinit(folder):
-    """ngspice reads .spiceinit from the folder it starts in."""
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\n"
-        "set ng_nomodcheck\n"
-        "set ngbehavior=hsa\n"
-        f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
 
 
 def bench_deck(template, code, header, netlist):
@@ -59,6 +49,8 @@ def main():
                        "outp": data[f"outp_{channel}"], "outn": data[f"outn_{channel}"]}
             lags.append(tone_lag(data["scale"], signals, TONE_HZ, vdd, CYCLES, settle_s=SETTLE_S))
         print(f"# code {code}: lag I {lags[0]:.3f} deg, Q {lags[1]:.3f} deg")
+
+        # one code serves both channels, so the search follows their mean lag
         return sum(lags) / len(lags)
 
     try:
