@@ -151,7 +151,7 @@ R6
    Each probe's loop gain crosses 0 dB once in ``loopgain`` at the three
    corners (``crossings_*`` figures). On a copy with the CMFB compensation
    removed (``make r6-check``), ``pm_cm_deg`` falls to 45.2 degrees at tt,
-   against 58.1 degrees on the design.
+   against 60.6 degrees on the design.
 
 R7
    The worst position is int2 in polyphase mode at code 31, not code 0: 57.0

@@ -10,8 +10,8 @@ import numpy as np
 from .errors import MeasurementError, SimulationError
 from .spice import ROOT, read_wrdata, run, spiceinit
 
-POSITIONS = {1: "int1i", 2: "int2i", 3: "int1q", 4: "int2q"}
-PATHS = {1: "xdut.xchi.xint1", 2: "xdut.xchi.xint2", 3: "xdut.xchq.xint1", 4: "xdut.xchq.xint2"}
+POSITIONS = {"int1i": "xdut.xchi.xint1", "int2i": "xdut.xchi.xint2",
+             "int1q": "xdut.xchq.xint1", "int2q": "xdut.xchq.xint2"}
 MODES = {"lp": 0, "pp": 1}
 CODES = (0, 31)
 SWEEP = "dec 40 100k 5g"
@@ -62,7 +62,6 @@ def probe_levels():
 
 
 def deck_text(header, netlist, mode, code):
-    body = (ROOT / "benches/fixture.spice").read_text()
     return f"""* loop gain probes, mode {mode}, code {code}
 .include {header}
 .include {netlist}
@@ -71,7 +70,7 @@ def deck_text(header, netlist, mode, code):
 .include spice/channel.spice
 .include spice/siamesebiquad.spice
 .param mode={MODES[mode]} code={code}
-{body}
+.include benches/fixture.spice
 vdd vdd 0 {{vdd}}
 vip inip_s cm 0
 vin inin_s cm 0
@@ -87,26 +86,19 @@ set wr_vecnames
 
 
 def control_text():
-    """Each probe run switches the injections with alter, so the operating point is solved once."""
+    """Each probe run switches the injections with alter, so the netlist is parsed once."""
     lines = []
     sources = []
-    for position, name in POSITIONS.items():
-        path = PATHS[position]
+    for name, path in POSITIONS.items():
         dm = f"v({path}.ap) - v({path}.an)"
         dm_current = f"(i(v.{path}.vprobep) - i(v.{path}.vproben))/2"
-        cm = f"v({path}.xamp.cmfb_load)"
-        cm_current = f"i(v.{path}.xamp.vprobec)"
         runs = (
-            ("dm_v", {f"v.{path}.vprobep": 0.5, f"v.{path}.vproben": 0.5},
-             f"let vv = {dm} - 1\nlet iv = {dm_current}", "vv iv"),
-            ("dm_i", {f"i.{path}.iprobep": 1, f"i.{path}.iproben": 1},
-             f"let vi = {dm}\nlet ii = {dm_current}", "vi ii"),
-            ("cm_v", {f"v.{path}.xamp.vprobec": 1},
-             f"let vv = {cm}\nlet iv = {cm_current}", "vv iv"),
-            ("cm_i", {f"i.{path}.xamp.iprobec": 1},
-             f"let vi = {cm}\nlet ii = {cm_current}", "vi ii"),
+            ("dm_v", {f"v.{path}.vprobep": 0.5, f"v.{path}.vproben": 0.5}, f"let vv = {dm} - 1", "vv"),
+            ("dm_i", {f"i.{path}.iprobep": 1, f"i.{path}.iproben": 1}, f"let ii = {dm_current}", "ii"),
+            ("cm_v", {f"v.{path}.xamp.vprobec": 1}, f"let vv = v({path}.xamp.cmfb_load)", "vv"),
+            ("cm_i", {f"i.{path}.xamp.iprobec": 1}, f"let ii = i(v.{path}.xamp.vprobec)", "ii"),
         )
-        for suffix, injections, measure, columns in runs:
+        for suffix, injections, measure, column in runs:
             for source in sources:
                 lines.append(f"alter @{source}[acmag] = 0")
             for source, magnitude in injections.items():
@@ -114,13 +106,13 @@ def control_text():
             sources = list(injections)
             lines.append(f"ac {SWEEP}")
             lines.append(measure)
-            lines.append(f"wrdata {name}_{suffix} {columns}")
+            lines.append(f"wrdata {name}_{suffix} {column}")
     return "\n".join(lines)
 
 
 def loop_gain(folder, name, kind):
-    voltage = read_wrdata(folder / f"{name}_{kind}_v", ["vv", "iv"], complex_data=True)
-    current = read_wrdata(folder / f"{name}_{kind}_i", ["vi", "ii"], complex_data=True)
+    voltage = read_wrdata(folder / f"{name}_{kind}_v", ["vv"], complex_data=True)
+    current = read_wrdata(folder / f"{name}_{kind}_i", ["ii"], complex_data=True)
     if len(voltage["scale"]) != len(current["scale"]):
         raise MeasurementError(f"{name} {kind}: the two probe runs have different sweeps")
     vv, ii = voltage["vv"], current["ii"]
@@ -171,7 +163,7 @@ def main():
                 deck = folder / f"loop_{mode}_{code}.sp"
                 deck.write_text(deck_text(header, netlist_path, mode, code))
                 run(deck, folder)
-                for name in POSITIONS.values():
+                for name in POSITIONS:
                     for kind in ("dm", "cm"):
                         freq, gain = loop_gain(folder, name, kind)
                         margins, rises = phase_margin(freq, gain)
