@@ -15,35 +15,146 @@ POSITIONS = {"int1i": "xdut.xchi.xint1", "int2i": "xdut.xchi.xint2",
 MODES = {"lp": 0, "pp": 1}
 CODES = (0, 31)
 SWEEP = "dec 40 100k 5g"
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+          "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", re.I)
 
 
-def probe_opamp(netlist_text):
+def opamp_subcircuit(text):
+    match = re.search(r"^\.subckt\s+opamp\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        return None
+    return match.group(1).strip(), match.group(2).splitlines()[1:]
+
+
+def statements(lines):
+    """Line indices of each statement, with its + lines and without comments or blank lines."""
+    groups = []
+    for index, line in enumerate(lines):
+        stripped = line.strip()
+        if stripped.startswith("+"):
+            # a + line right after .subckt continues the port list, which is not a statement
+            if groups:
+                groups[-1].append(index)
+        elif stripped and not stripped.startswith("*"):
+            groups.append([index])
+    return groups
+
+
+def split_comment(line):
+    match = re.search(r"(^|\s)[$;]", line)
+    if not match:
+        return line, ""
+    return line[:match.start()], line[match.end():].strip()
+
+
+def mos_fields(code):
+    """Fields of a kit MOS instance (x d g s b model params), or None for any other statement."""
+    fields = re.sub(r"\s*=\s*", "=", code).split()
+    if not fields or fields[0][0] not in "xX":
+        return None
+    positional = [field for field in fields if "=" not in field and field.lower() != "params:"]
+    if len(positional) < 6 or "fet" not in positional[-1].lower():
+        return None
+    return fields
+
+
+def spice_number(text):
+    match = NUMBER.fullmatch(text)
+    if not match:
+        return None
+    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1), bool(match.group(2))
+
+
+def gate_width(fields):
+    """Gate width in micrometres, times the instance multiplier m."""
+    name = fields[0]
+    parameters = {}
+    for field in fields:
+        if "=" in field:
+            key, _, value = field.partition("=")
+            parameters[key.lower()] = value
+    if "w" not in parameters:
+        raise SimulationError(f"{name} has its gate on cmfb but no w= to check")
+    width = spice_number(parameters["w"])
+    multiplier = spice_number(parameters.get("m", "1"))
+    if width is None or width[0] <= 0:
+        raise SimulationError(f"{name}: cannot read w={parameters['w']} as a width")
+    if multiplier is None or multiplier[0] <= 0:
+        raise SimulationError(f"{name}: cannot read m={parameters['m']} as a multiplier")
+
+    # A bare number is in micrometres (the kit's scale) unless it is small enough to be metres.
+    # The kit's own mult only scales mismatch, so m is the only multiplier that counts.
+    value, scaled = width
+    micrometres = value * 1e6 if scaled or value < 1e-3 else value
+    return micrometres * multiplier[0]
+
+
+def cmfb_gates(lines):
+    """MOS statements gated by cmfb, split into loads and diodes (drain or source on cmfb)."""
+    loads, diodes = [], []
+    for group in statements(lines):
+        parts = [split_comment(lines[index].strip().lstrip("+")) for index in group]
+        fields = mos_fields(" ".join(code for code, _ in parts))
+        if fields is None or fields[2].lower() != "cmfb":
+            continue
+        comment = " ".join(text for _, text in parts if text)
+        device = (group, fields, comment, gate_width(fields))
+        if "cmfb" in (fields[1].lower(), fields[3].lower()):
+            diodes.append(device)
+        else:
+            loads.append(device)
+    return loads, diodes
+
+
+def check_width(devices, expected, what, where):
+    total = sum(device[3] for device in devices)
+    if abs(total - expected) > 0.01 * expected:
+        names = " ".join(device[1][0] for device in devices) or "none"
+        raise SimulationError(
+            f"the {what} gates total {total:g} um ({names}), but the schematic's {where} "
+            f"total {expected:g} um")
+
+
+def probe_opamp(netlist_text, schematic_text=None):
     """Copy of the opamp with a Tian probe that opens the CMFB loop at net cmfb.
 
     The probe sits between the error amplifier output and the gates of the
     first-stage loads, so the averaging resistors stay inside the loop.
+    Extraction writes drain and source in either order, so a device whose
+    drain or source is on cmfb is a diode and keeps its gate. The moved and
+    kept gate widths must match the loads and the diode of the schematic
+    (spice/opamp.spice unless schematic_text is given) within 1 %.
     """
-    match = re.search(r"^\.subckt\s+opamp\s+(.*?)$(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
-    if not match:
+    found = opamp_subcircuit(netlist_text)
+    if found is None:
         raise SimulationError("the netlist has no opamp subcircuit")
-    ports, body = match.group(1), match.group(2)
-    lines = []
-    moved = 0
-    for line in body.splitlines():
-        fields = line.split()
-        if fields and fields[0].lower().startswith("x") and len(fields) > 5 and "fet" in line:
-            drain, gate = fields[1], fields[2]
-            if gate == "cmfb" and drain != "cmfb":
-                fields[2] = "cmfb_load"
-                line = " ".join(fields)
-                moved += 1
-        lines.append(line)
-    if moved == 0:
+    ports, lines = found
+    loads, diodes = cmfb_gates(lines)
+    if not loads:
         raise SimulationError("no transistor gate on net cmfb to open the common-mode loop at")
+
+    # widths against the schematic
+    if schematic_text is None:
+        schematic_text = (ROOT / "spice/opamp.spice").read_text()
+    schematic = opamp_subcircuit(schematic_text)
+    if schematic is None:
+        raise SimulationError("the opamp schematic has no opamp subcircuit")
+    expected_loads, expected_diodes = cmfb_gates(schematic[1])
+    check_width(loads, sum(device[3] for device in expected_loads), "moved cmfb", "first-stage loads")
+    check_width(diodes, sum(device[3] for device in expected_diodes), "kept cmfb", "cmfb diodes")
+
+    # move the load gates
+    for group, fields, comment, _ in loads:
+        fields[2] = "cmfb_load"
+        lines[group[0]] = " ".join(fields) + (f" $ {comment}" if comment else "")
+        for index in group[1:]:
+            lines[index] = None
+    body = "\n".join(line for line in lines if line is not None)
     probe = (
         "vprobec cmfb cmfb_load dc 0 ac 0\n"
         "iprobec 0 cmfb_load dc 0 ac 0\n")
-    return f".subckt opamp_probe {ports}\n" + "\n".join(lines) + "\n" + probe + ".ends opamp_probe\n"
+    return f".subckt opamp_probe {ports}\n" + body + "\n" + probe + ".ends opamp_probe\n"
 
 
 def probe_levels():
