@@ -1,8 +1,12 @@
 CONFIG := signoff/siamesebiquad.toml
+CROSSINGS := signoff/crossings.toml
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all trim test pytest signoff bench blocks r6-check clean
+.PHONY: all trim test pytest layout layout-png signoff bench crossing blocks r6-check clean
+
+PYTHON_EXE ?= /opt/eda/bin/python3
+OPAMP := signoff/opamp.toml
 
 all: trim
 
@@ -15,25 +19,39 @@ trim:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
+# one bench at one crossing: make crossing BENCH=trimmed CORNER=ss_cold_low
+crossing:
+	signoff sim $(CROSSINGS) $(BENCH) --corner $(CORNER) --samples 0
+
 # block benches that no row uses, recorded at one corner
 blocks:
 	signoff sim $(CONFIG) opamp --corner $(CORNER)
 	signoff sim $(CONFIG) switches --corner $(CORNER)
 	signoff sim $(CONFIG) integrator --corner $(CORNER)
 
-test: pytest signoff
+test: pytest layout signoff
+
+# the drawn opamp, build/layout/opamp.gds, and the picture of it in doc/
+layout:
+	$(PYTHON_EXE) layout/opamp.py
+
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py build/layout/opamp.gds doc/opamp_layout.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run $(CROSSINGS)
+	signoff run $(OPAMP)
 
-# loopgain at tt on a copy whose CMFB compensation is removed
+# loopgain at tt on a copy whose CMFB compensation is removed, extracted opamp
 r6-check:
 	rm -rf build/r6 && mkdir -p build/r6
 	git ls-files | tar -cf - -T - | tar -xf - -C build/r6
 	cd build/r6 && patch -p1 < tests/faults/cmfb_uncompensated.patch
+	cd build/r6 && $(PYTHON_EXE) layout/opamp.py
 	cd build/r6 && signoff sim $(CONFIG) loopgain --corner tt --samples 0
 
 clean:

@@ -22,10 +22,13 @@ rb3 vdd ib3 100k
 rb4 vdd ib4 100k
 xvcm vcm vdd 0 vcm_ref
 
-* differential drive around vcm through the lowpass Rw, 8.2 kOhm as 2 x 16.4 kOhm
+* differential drive around a buffered vcm through the lowpass Rw, 8.2 kOhm as 2 x 16.4 kOhm
+* The buffer keeps the drive's return current out of vcm_ref, whose 21 kOhm would otherwise let
+* the operating point settle with the outputs near ground at fast_hot.
 vdrive drive 0 dc 0 ac 1
-eip inp vcm drive 0 0.5
-ein inn vcm drive 0 -0.5
+ecm cm 0 vcm 0 1
+eip inp cm drive 0 0.5
+ein inn cm drive 0 -0.5
 xrp1 inp mp 0 sky130_fd_pr__res_high_po w=1.41 l=69.9
 xrp2 inp mp 0 sky130_fd_pr__res_high_po w=1.41 l=69.9
 xrn1 inn mn 0 sky130_fd_pr__res_high_po w=1.41 l=69.9
@@ -51,9 +54,9 @@ xint sp sn outp outn vcm ib b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd 0 integrator
 lsp outp sp 1k
 lsn outn sn 1k
 
-* next stage: int1 feedback resistors to vcm, 1 pF and a PMOS pair gate
-rlp outp vcm 7.6k
-rln outn vcm 7.6k
+* next stage: int1 feedback resistors into a summing node at vcm, 1 pF and a PMOS pair gate
+rlp outp cm 7.6k
+rln outn cm 7.6k
 clp outp 0 1p
 cln outn 0 1p
 xmlp tl outp 0 vdd sky130_fd_pr__pfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100.6 ps=100.6

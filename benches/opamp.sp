@@ -10,7 +10,26 @@ rib2 vdd ib2 10k
 rib3 vdd ib3 10k
 rib4 vdd ib4 10k
 vidd vdd vdda 0
-xdut inp inn outp outn vcm ib vdda 0 opamp
+
+* trim code, the same on the Miller capacitors and on Cf
+.param code=14
+.param cf = {1.875p + code*44.35f}
+.param bit4 = {floor(code/16) - 2*floor(code/32)}
+.param bit3 = {floor(code/8) - 2*floor(code/16)}
+.param bit2 = {floor(code/4) - 2*floor(code/8)}
+.param bit1 = {floor(code/2) - 2*floor(code/4)}
+.param bit0 = {code - 2*floor(code/2)}
+vb4 b4 0 {bit4*vdd}
+vb3 b3 0 {bit3*vdd}
+vb2 b2 0 {bit2*vdd}
+vb1 b1 0 {bit1*vdd}
+vb0 b0 0 {bit0*vdd}
+vb4b b4b 0 {(1 - bit4)*vdd}
+vb3b b3b 0 {(1 - bit3)*vdd}
+vb2b b2b 0 {(1 - bit2)*vdd}
+vb1b b1b 0 {(1 - bit1)*vdd}
+vb0b b0b 0 {(1 - bit0)*vdd}
+xdut inp inn outp outn vcm ib b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdda 0 opamp
 
 * loop probes
 * The differential loop is broken at the outputs with a Tian probe (series voltage and shunt current
@@ -29,9 +48,9 @@ xnextp vdd loadp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=
 xnextn vdd loadn vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100.6 ps=100.6
 
 * integrator feedback and summing nodes
-cfp loadp rzp 2.5p
+cfp loadp rzp {cf}
 rzp rzp sump 450
-cfn loadn rzn 2.5p
+cfn loadn rzn {cf}
 rzn rzn sumn 450
 rsp sump vcm 2.1k
 rsn sumn vcm 2.1k
@@ -67,6 +86,7 @@ cavg xdut.avg 0 1e-18
 
 .control
 save outp outn vcm xdut.d1p xdut.d1n vidd#branch vtp#branch vfcm#branch inoise_spectrum onoise_spectrum
++ @m.xdut.xminp0.msky130_fd_pr__pfet_01v8[gm] @m.xdut.xmoutp.msky130_fd_pr__nfet_01v8[gm]
 
 * operating point
 op
@@ -75,7 +95,9 @@ let stage1_cm_v = (v(xdut.d1p) + v(xdut.d1n))/2
 let cm_error_mv = 1e3*((v(outp) + v(outn))/2 - v(vcm))
 let iout_p_ua = 1e6*@m.xdut.xmoutp.msky130_fd_pr__nfet_01v8[id]
 let iout_n_ua = 1e6*@m.xdut.xmoutn.msky130_fd_pr__nfet_01v8[id]
-print idd_ma stage1_cm_v cm_error_mv iout_p_ua iout_n_ua
+let gm_pair_ms = 1e4*@m.xdut.xminp0.msky130_fd_pr__pfet_01v8[gm]
+let gm_out_ms = 1e3*@m.xdut.xmoutp.msky130_fd_pr__nfet_01v8[gm]
+print idd_ma stage1_cm_v cm_error_mv iout_p_ua iout_n_ua gm_pair_ms gm_out_ms
 
 * open-loop gain with the feedback network as load
 alter @rswp[resistance] = 1e12
@@ -87,8 +109,14 @@ ac dec 20 1 10g
 let gain_db = db(v(outp) - v(outn))
 meas ac dc_gain_db find gain_db at=10
 meas ac ugf_hz when gain_db=0 cross=last
-let gbw_mhz = ugf_hz/1e6
-print gbw_mhz
+let ugf_mhz = ugf_hz/1e6
+
+* GBW as gain times frequency at 10 MHz, on the -20 dB/decade slope, which is what the
+* integrators see near 7.5 MHz; the crossover also carries the nulling zero's lift.
+let gain_mag = mag(v(outp) - v(outn))
+meas ac gain_10meg find gain_mag at=10meg
+let gbw_mhz = 10*gain_10meg
+print gbw_mhz ugf_mhz
 
 * input noise at 1 MHz
 noise v(outp,outn) vin lin 1 1meg 1meg
@@ -100,12 +128,10 @@ alter @rswn[resistance] = 1m
 alter @cinp[capacitance] = 1e-18
 alter @cinn[capacitance] = 1e-18
 
-* differential loop gain, lowpass int1 then polyphase int2 at code 0
+* differential loop gain, lowpass int1 then polyphase int2
 let polyphase = 0
 foreach case lp pp
   if polyphase
-    alter @cfp[capacitance] = 1.875p
-    alter @cfn[capacitance] = 1.875p
     alter @rsp[resistance] = 22k
     alter @rsn[resistance] = 22k
     alter @rlp[resistance] = 40k
@@ -139,8 +165,6 @@ foreach case lp pp
   alter @vtn[acphase] = 0
   let polyphase = 1
 end
-alter @cfp[capacitance] = 2.5p
-alter @cfn[capacitance] = 2.5p
 alter @rsp[resistance] = 2.1k
 alter @rsn[resistance] = 2.1k
 alter @rlp[resistance] = 3k

@@ -1,71 +1,132 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut at transistor level,
-with its cause and the fix. Figures are from the schematic, at tt unless a
-corner is named, from single ``signoff sim`` runs of the bench named. Figures
-of earlier versions of a block come from development runs of the same bench on
-that version, whose outputs were not kept.
+Each entry is a failure met while building the macro, with its cause and the
+fix. Figures are from the schematic, at tt unless a corner is named, from
+single ``signoff sim`` runs of the bench named, unless an entry says they come
+from the extracted opamp. Figures of earlier versions of a block come from
+development runs of the same bench on that version, whose outputs were not
+kept. The crossings are the corners of ``signoff/crossings.toml``:
+ff_lowv_hot (ff, 1.71 V, 85 C, passives low), ss_cold_low (ss, 1.71 V,
+-40 C, passives low) and ff_hot_high (ff, 1.89 V, 85 C, passives high).
 
-Opamp
------
+GBW that holds after trim
+-------------------------
+
+The first opamp ran its input pair in weak inversion from a constant bench
+current, so gm fell as 1/T and the loaded GBW moved from 121 to 238 MHz over
+the corners and crossings. After trim R Cf is fixed, so the lowpass
+compensation, the Rz lead and the one-code trim of both modes need GBW fixed
+in absolute terms.
+
+Degenerated pair, the plan's way
+   We first built the plan's opamp: the pair split between two tails with
+   res_high_po degeneration, its well on the centre tap, and each Miller
+   capacitor a scaled replica of ``trim_cap`` on the same code. With
+   gm Rs/2 near 1 the GBW after trim (codes 4, 14 and 29) was 111, 89 and
+   65 MHz at slow_cold, tt and fast_hot. Two things kept it from holding.
+   The cascodes had their bodies on the centre tap, which raised their |Vt|
+   and left the pair 0.13 V, and the effective degeneration is
+   (gm + gmb + gds) Rs/2, which moves with the corner as much as gm does,
+   because the passives are high where the pair is cold. With the cascodes
+   in wells of their own and Rs/2 from 770 to 1200 Ohm the spread over the
+   three corners and the crossings came down to 1.30 to 1.34 (max over min),
+   but the full sign-off run on that version failed the offset rows
+   (25.4 and 22.1 mV at 3 sigma, from the tail mismatch through Rs/2), the
+   common-mode margin (41.7 degrees at slow_cold) and gave 183 uVrms of noise,
+   because the degeneration and the loads referred through the smaller
+   gm_eff add noise.
+
+Tail current in proportion to T/R
+   The opamp now makes its own tail bias from the bench current. ``xmw``
+   runs at 1/20 of the bias diode's current density with ``xrw`` in its
+   source, so it carries about n Ut ln 20 / R. The tail and the
+   common-mode tails copy that current. In weak inversion the pair's gm is
+   I/(n Ut), which then follows 1/R of the filter's own resistor material,
+   and with the Miller capacitors switched as a 0.8 replica of Cf, GBW = gm/Cc
+   is fixed after trim like R Cf. No degeneration is needed, so the pair has a
+   single tail again and its well sits on its common source. The generator
+   is fed forward from the bias diode and has no second state, so it needs
+   no start-up circuit. The ``opamp`` bench now reads GBW as gain times
+   frequency at 10 MHz, on the -20 dB/decade slope, because the nulling zero
+   lifts the unity-gain crossover well above it (279 MHz at tt) while the
+   integrators see the slope.
+
+Miller replica sizing
+   At a 0.36 scale the GBW after trim was 218 to 268 MHz with no
+   degeneration, and the int2 position had only 48 degrees in the ``opamp``
+   bench at code 0. At 0.8 (0.75 pF fixed part and 35.5 fF units) the GBW
+   sits near 130 MHz and both margins are above 60 degrees in the filter.
+
+Pair cascode width
+   At 300 um the cascode's drain capacitance on the first-stage output cost
+   4 degrees of margin at code 0, and at 100 um the pair lost headroom at
+   fast_hot. The cascodes are 200 um.
+
+Common-mode loop
+----------------
+
+Bleed current in the common-mode balance
+   The start-up bleeds came from VDD, so the loads carried the tail current
+   plus 2.9 uA, which the error amplifier could not supply at balance. The
+   output common mode sat 52 mV below vcm at tt. The bleeds now draw from the
+   tail, so the loads carry exactly the tail current. In normal operation a
+   bleed passes under 0.1 uA, and with the pair off it passes about 3 uA.
+
+Common-mode margin at code 0
+   With Cc trimmed, code 0 gives the common-mode loop its least Miller
+   capacitance and its highest crossover, and the pole of ``cmfb`` (the diode
+   and six load gates, 2 um long) came near it. ``loopgain`` read 53.4
+   degrees at ss_cold_low, code 0. Loads of 5.5/1.5 um with the same
+   degeneration moved that pole up, and the margin there is now 63.9 degrees
+   (``signoff run signoff/crossings.toml`` on the schematic). Loads at 1 um
+   gave more margin but a diode-to-load current error of 2.4% at
+   ff_lowv_hot from their different drain voltages, worth 99 mV of
+   common-mode error.
+
+Common-mode error at the cold corners
+   The error amplifier's tails have less headroom than the main tail (0.12 V
+   against 0.20 V at slow_cold), because the 40 um error-amplifier pair runs
+   at five times the main pair's current density. Their per-unit current
+   then falls 4% below the tail's, and the output common mode moves about
+   60 mV more at the cold corners than at the warm ones. Sizing the
+   error-amplifier tails at 4.15 units centres it. Three ways to remove the
+   difference were tried and recorded: an error-amplifier pair at the main
+   pair's current density (120 to 230 um), which gave a second stable state
+   with the outputs 556 mV above vcm after a start from VDD at tt; tails of
+   1 and 2 um for all mirrors from the tail bias, which left the cold
+   corners 40 to 58 mV below vcm; and a smaller degeneration of the error
+   amplifier, which the common-mode margin does not allow. The plan's 25 mV
+   is therefore not met at slow_cold and ss_cold_low (see the open items).
+
+Opamp, earlier entries
+----------------------
 
 Input pair headroom
    The kit's ``pfet_01v8`` has a threshold near 1.0 V at tt and 1.1 V at
    slow_cold for lengths of 0.5 um and up, so a pair of ordinary length at
-   vcm = 0.67 V would need its source above VDD at slow_cold. We use a
-   1000/0.15 um pair per side in weak inversion, which leaves about 0.19 V for
-   the single tail device rather than the 0.29 V the plan assumed.
+   vcm = 0.67 V would need its source above VDD at slow_cold. The pair is
+   600/0.15 um per side in weak inversion.
 
 First-stage gain
    A bare 0.15 um pair has gm/gds near 7 and gave about 41 dB of DC gain.
-   A PMOS cascode on each pair drain, gate at vss, brings the opamp to
-   70.5 dB (``opamp`` bench).
-
-Noise
-   The first cut gave 15 nV/rtHz at 1 MHz, mostly flicker noise of small
-   6/1 um loads. The loads are now 16/2 um with 2.6 kOhm of degeneration, and
-   the bench reads 5.7 nV/rtHz at tt and 7.3 nV/rtHz at fast_hot, which is
-   still over the 7 nV/rtHz budget there.
-
-Common-mode loop margin
-   The larger loads put a pole near 40 MHz at ``cmfb`` and the CMFB margin
-   fell to 36 to 53 degrees. The error amplifier pair is now degenerated
-   between two tails, and 0.2 pF across each sensing resistor cancels the
-   sense pole. In the filter, ``loopgain`` then read 54.98 degrees for int2 at
-   slow_cold. The capacitors went from 0.2 to 0.3 pF and the degeneration
-   from 9.5 to 18.7 kOhm, which gives 57.1 degrees there. At 35 kOhm the margin
-   was 58.5 degrees, but the output common-mode error rose to 61 mV at
-   fast_hot, over the 50 mV row, so 18.7 kOhm (39 mV) was kept.
-
-Common-mode error
-   With a plain diode at ``cmfb`` the output common mode moved by about
-   25 mV for a 25% change in diode size. The diode is now a scaled copy of a
-   load with its degeneration, and the error stays within 26 mV of vcm at the
-   three corners.
+   A PMOS cascode on each pair drain, gate at vss, brings the opamp to about
+   71 dB at tt (``opamp`` bench), 59.6 dB at fast_hot.
 
 Second stable state with every output at VDD
    With the outputs high, the filter resistors pull the inputs up, the pair
    and the loads turn off, and nothing lifts the first-stage outputs. At
-   slow_cold the opamp stayed at VDD. A 2 uA PMOS bleed into each
-   first-stage output turns the output devices on again. An earlier attempt
-   that moved part of the error amplifier onto vcm kept the loads on with the
-   outputs at VDD, which is another latched state, so it was dropped.
+   slow_cold the first opamp stayed at VDD. The bleeds described above turn
+   the output devices on again. An earlier attempt that moved part of the
+   error amplifier onto vcm kept the loads on with the outputs at VDD, which
+   is another latched state, so it was dropped.
 
-Loop margin at the worst position
-   ``loopgain`` put the worst margin at int2 in polyphase mode at code 31
-   (52 degrees at tt), not at code 0. A larger Cf raises the feedback factor
-   and the crossover. The nulling resistors went from 510 to 800 Ohm, which
-   raised that position to 59.7 degrees at the same crossover in a single
-   ``loopgain`` deck. After the later Rz and CMFB changes it reads 57.9
-   degrees at tt and 57.0 degrees at slow_cold in the CI run.
-
-Rz against margin
-   Raising the integrator Rz from 420 to 560 Ohm cancelled the integrator lag
-   at code 14 but cost 3 degrees of loop margin, because Rz and the 1 pF or
-   so of input-pair capacitance form a pole in the feedback factor near
-   200 MHz. Rz is 480 Ohm as a compromise. A smaller input pair would ease
-   both, and is left for the corner work.
+Rz against the trim
+   With the opamp lag now following the trim like Rz Cf, the integrator
+   phase error at 7.5 MHz is nearly flat over the code. Rz went from 480 to
+   620 Ohm, which gives -7.1, -0.5 and +6.5 mrad at codes 0, 14 and 31 at tt
+   (``integrator`` bench), against -34.7, -10.5 and +14.2 mrad with the first
+   opamp.
 
 Filter and trim
 ---------------
@@ -78,15 +139,25 @@ Lowpass corner with the ideal values
    frequency, the Q and the gain in lowpass mode and the centre and width in
    polyphase mode, so one code centres both.
 
+Re-centring for the new opamp
+   With the opamp above, the search found codes 12, 2 and 27 at tt,
+   slow_cold and fast_hot and the lowpass corner came out 2 to 4% high. Rz
+   and the search's 90-degree point moved it; the lowpass set was then scaled
+   by 0.987, the polyphase set and Rc by 1.0125, Rq by a further 1.5% to
+   bring the Q back to 0.707, and every resistor by 1.008 and 1.015 to
+   balance the two passive crossings. The search now finds codes 13, 3 and
+   27, and 31 (saturated, 3.6 LSB short) at ss_cold_low and 0 (saturated,
+   1.7 LSB short) at ff_hot_high (``trimmed``, one run each). The passives
+   there need 0.76 to 1.375 of the typical capacitance against the array's
+   0.75 to 1.3, a ratio of 1.81 against 1.733, so no centring covers both.
+
 Residual lag over the code range
-   The phase lead is Rz times the switched-in capacitance, which spans 1.73:1
-   over the code range, while the opamp lag hardly moves with the code. With
-   one Rz the integrator phase error at 7.5 MHz is -34.7, -10.5 and +14.2 mrad
-   at codes 0, 14 and 31 at tt (``integrator`` bench), so the 0.2 ns budget
-   (about 10 mrad) cannot hold at every code of one corner. It only has to
-   hold at the code each corner trims to, because Rz and the resistors track
-   and the trim keeps R Cf constant. The ``trimmed`` runs at slow_cold
-   (code 4) and fast_hot (code 29) carry that check.
+   The phase lead is Rz times the switched-in capacitance. With the first
+   opamp, whose lag hardly moved with the code, one Rz could not hold the
+   0.2 ns budget (about 10 mrad) over the code range. With the trimmed Miller
+   capacitors it holds at every code at tt, and at the codes each corner
+   trims to; slow_cold reads 19.8 mrad at code 31 and fast_hot -13.7 mrad at
+   code 0, codes the search does not reach there.
 
 Switches and capacitors
 -----------------------
@@ -105,6 +176,21 @@ Transmission gate PMOS
    corner, so the NMOS sets the on-resistance (170 Ohm at tt, 251 Ohm at
    slow_cold) and the PMOS is kept at 2 um.
 
+Layout
+------
+
+Load rows after a size change
+   The layout script places the risers of the load row for a fixed unit
+   length. When the loads went from 7.3/2 to 5.5/1.5 um the shorter units
+   left risers of different nets 0.25 um apart (12 metal3 spacing errors)
+   and shorted ``cmfb`` to ``d1n``. Each unit is now centred in a fixed
+   9.45 um slot and its source bar is extended to its riser.
+
+Wire-load capacitors
+   The schematic's estimated output wire loads (20 fF a side) are ideal
+   capacitors that LVS refuses, and the layout replaces them, so they left
+   ``spice/opamp.spice`` once the cell was drawn.
+
 Benches and measurements
 ------------------------
 
@@ -120,6 +206,18 @@ Common-mode probe at the output pins
    A probe at the outputs reads about -130 dB of common-mode loop gain,
    because the sensing resistors sit inside the opamp. The common-mode probe
    opens the loop at ``cmfb``, between the error amplifier and the load gates.
+
+Common-mode probe on an extracted netlist
+   Magic does not keep drain and source order, so a diode finger written
+   source first would have been moved with the loads. The probe now moves a
+   gate on ``cmfb`` only when neither drain nor source is ``cmfb``, and checks
+   the moved and kept widths against the schematic's loads and diode.
+
+Integrator bench at fast_hot
+   The ``integrator`` bench read -250 to -603 mrad at fast_hot. Its drive
+   sources and 7.6 kOhm loads returned to the ``vcm`` pin, whose 21 kOhm
+   source let the operating point settle with both outputs near ground. The
+   drive and the loads now return to a buffered copy of vcm.
 
 Operating point
    Every deck's operating point converges only through ngspice's gmin

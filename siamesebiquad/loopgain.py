@@ -160,8 +160,8 @@ def probe_opamp(netlist_text, schematic_text=None):
 def probe_levels():
     """Copy of the integrator whose opamp outputs pass through a differential probe."""
     integrator, count = re.subn(
-        r"^xamp sn sp outp outn vcm ib vdd vss opamp$",
-        "xamp sn sp ap an vcm ib vdd vss opamp_probe\n"
+        r"^xamp sn sp outp outn vcm ib (b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b) vdd vss opamp$",
+        r"xamp sn sp ap an vcm ib \1 vdd vss opamp_probe\n"
         "vprobep ap outp dc 0 ac 0\n"
         "vproben an outn dc 0 ac 0 180\n"
         "iprobep 0 outp dc 0 ac 0\n"
@@ -172,11 +172,12 @@ def probe_levels():
     return integrator
 
 
-def deck_text(header, netlist, mode, code):
+def deck_text(header, netlist, mode, code, positions=POSITIONS, includes=()):
+    cells = "".join(f".include {name}\n" for name in includes)
     return f"""* loop gain probes, mode {mode}, code {code}
 .include {header}
 .include {netlist}
-.include opamp_probe.spice
+{cells}.include opamp_probe.spice
 .include levels_probe.spice
 .include spice/channel.spice
 .include spice/siamesebiquad.spice
@@ -190,17 +191,22 @@ vqn inqn_s cm 0
 .control
 set wr_singlescale
 set wr_vecnames
-{control_text()}
+{control_text(positions)}
 .endc
 .end
 """
 
 
-def control_text():
+def control_text(positions=POSITIONS):
     """Each probe run switches the injections with alter, so the netlist is parsed once."""
-    lines = []
+    # Only the probe vectors are kept, because every node of four AC runs a position costs gigabytes.
+    saved = []
+    for path in positions.values():
+        saved += [f"{path}.ap", f"{path}.an", f"{path}.xamp.cmfb_load", f"v.{path}.vprobep#branch",
+                  f"v.{path}.vproben#branch", f"v.{path}.xamp.vprobec#branch"]
+    lines = ["save " + " ".join(saved)]
     sources = []
-    for name, path in POSITIONS.items():
+    for name, path in positions.items():
         dm = f"v({path}.ap) - v({path}.an)"
         dm_current = f"(i(v.{path}.vprobep) - i(v.{path}.vproben))/2"
         runs = (
@@ -260,27 +266,37 @@ def phase_margin(freq, gain):
     return margins, rises
 
 
-def main():
+def margins(cases, positions=POSITIONS, includes=()):
+    """Phase margin of each probe at each (mode, code) case, from one deck a case."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
     spiceinit(folder)
     figures = {}
+    (folder / "opamp_probe.spice").write_text(probe_opamp(netlist_path.read_text()))
+    (folder / "levels_probe.spice").write_text(probe_levels())
+    for mode, code in cases:
+        deck = folder / f"loop_{mode}_{code}.sp"
+        deck.write_text(deck_text(header, netlist_path, mode, code, positions, includes))
+        run(deck, folder)
+        for name in positions:
+            for kind in ("dm", "cm"):
+                freq, gain = loop_gain(folder, name, kind)
+                found, rises = phase_margin(freq, gain)
+                label = f"{name}_{mode}_c{code}"
+                figures[f"pm_{kind}_{label}_deg"] = min(found)
+                figures[f"crossings_{kind}_{label}"] = len(found) + rises
+    return figures
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def main():
     try:
-        (folder / "opamp_probe.spice").write_text(probe_opamp(netlist_path.read_text()))
-        (folder / "levels_probe.spice").write_text(probe_levels())
-        for mode in MODES:
-            for code in CODES:
-                deck = folder / f"loop_{mode}_{code}.sp"
-                deck.write_text(deck_text(header, netlist_path, mode, code))
-                run(deck, folder)
-                for name in POSITIONS:
-                    for kind in ("dm", "cm"):
-                        freq, gain = loop_gain(folder, name, kind)
-                        margins, rises = phase_margin(freq, gain)
-                        label = f"{name}_{mode}_c{code}"
-                        figures[f"pm_{kind}_{label}_deg"] = min(margins)
-                        figures[f"crossings_{kind}_{label}"] = len(margins) + rises
+        figures = margins([(mode, code) for mode in MODES for code in CODES])
     except (MeasurementError, SimulationError, OSError) as error:
         print(f"loopgain: {error}", file=sys.stderr)
         return 1
@@ -289,8 +305,7 @@ def main():
     common = [value for key, value in figures.items() if key.startswith("pm_cm_")]
     print(f"pm_deg = {min(differential):.3f}")
     print(f"pm_cm_deg = {min(common):.3f}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    report(figures)
     return 0
 
 

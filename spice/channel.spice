@@ -1,7 +1,7 @@
 * channel: one Tow-Thomas biquad, lowpass and polyphase resistor sets
 .subckt channel inp inn outp outn o1p o1n s1p s1n s2p s2n vcm ib1 ib2 pp ppb
 + b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd vss
-+ ri_lp=6174 rq_lp=4766 rw1_lp=7177 rw2_lp=7743 ri_pp=126922 rq_pp=88261 rw_pp=124840
++ ri_lp=6235 rq_lp=4885 rw1_lp=7248 rw2_lp=7819 ri_pp=131480 rq_pp=91430 rw_pp=129322
 
 * integrators
 xint1 s1p s1n o1p o1n vcm ib1 b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd vss integrator

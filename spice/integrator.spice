@@ -1,8 +1,8 @@
 * integrator: opamp, two trim_cap, phase-lead Rz
-.subckt integrator sp sn outp outn vcm ib b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd vss rz=480
+.subckt integrator sp sn outp outn vcm ib b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd vss rz=620
 
 * amplifier, inverting on both sides
-xamp sn sp outp outn vcm ib vdd vss opamp
+xamp sn sp outp outn vcm ib b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd vss opamp
 
 * feedback capacitors
 xcfp outp xp b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd vss trim_cap
