@@ -31,9 +31,12 @@ blocks:
 
 test: pytest layout signoff
 
-# the drawn opamp, build/layout/opamp.gds, and the picture of it in doc/
+# the drawn opamp, build/layout/opamp.gds, its extraction with the fingers merged for the
+# simulations, and the picture of it in doc/
 layout:
 	$(PYTHON_EXE) layout/opamp.py
+	signoff extract $(OPAMP) opamp
+	$(PYTHON) layout/merge_fingers.py build/extracted/opamp.spice build/extracted/opamp_merged.spice
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/opamp.gds doc/opamp_layout.png
