@@ -35,7 +35,7 @@ test: pytest layout signoff
 # simulations, and the picture of it in doc/
 layout:
 	$(PYTHON_EXE) layout/opamp.py
-	signoff extract $(OPAMP) opamp
+	signoff extract layout/extract.toml opamp
 	$(PYTHON) layout/merge_fingers.py build/extracted/opamp.spice build/extracted/opamp_merged.spice
 
 layout-png: layout
