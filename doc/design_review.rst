@@ -110,14 +110,71 @@ table say what each run has shown so far.
      - ``tests/test_response.py`` (worse channel in both orders); ``function``
        and ``trimmed`` print both channels. The model is not built yet and
        must use the same definition.
+   * - D0
+     - The first opamp's loaded GBW ran from 121 to 238 MHz over the corners
+       and crossings, which failed both loop margins, the lowpass corner and
+       the polyphase centre at the crossings and left 2 degrees for extraction.
+     - high
+     - GBW held after trim (D1); 60 degrees in both loops on the schematic at
+       every position, both modes, codes 0 and 31, at the corners and
+       crossings.
+     - ``loopgain`` in ``signoff/siamesebiquad.toml`` and
+       ``signoff/crossings.toml``; ``opamp_loop`` in ``signoff/opamp.toml``.
+   * - D1
+     - A GBW that tracks 1/(Rs Cc) of the passives is not fixed after trim
+       unless Cc is trimmed with Cf.
+     - high
+     - Miller capacitors as a 0.8 replica of ``trim_cap`` on the same code,
+       and a tail current in proportion to T/R from a local weak-inversion
+       generator, so gm follows 1/R (another way than the plan's degeneration,
+       which failed offset, noise and the common-mode margin; see the design
+       notes).
+     - ``opamp`` bench (``gbw_mhz``) with ``--at code=N`` at the code each
+       corner trims to.
+   * - D2
+     - Split tails put their current mismatch into the offset.
+     - high
+     - No split tails in the final design: the pair has one tail.
+     - ``offset`` with 30 samples.
+   * - D3
+     - The common-mode probe moved every gate on ``cmfb`` whose first
+       terminal is not ``cmfb``, so an extracted diode finger written source
+       first would be moved too.
+     - high
+     - A gate moves only when neither drain nor source is ``cmfb``, and the
+       moved and kept widths must equal the schematic's loads and diode.
+     - ``tests/test_loopgain.py`` (diode written source first, fingers in both
+       orders, wrong widths); ``loopgain`` on the extracted opamp; ``make
+       r6-check`` patches the schematic and the layout.
+   * - D4
+     - The trim centring left out the GBW term and the spread of the small
+       unit plates.
+     - medium
+     - Resistors re-centred from the codes at the three corners and the two
+       passive crossings.
+     - ``trimmed`` in both configurations; the passive crossings stay in
+       ``signoff/pending`` with their arithmetic.
+   * - D5
+     - A split-source PMOS pair cannot share one n-well.
+     - medium
+     - The main pair has one tail and its well on it; the common-mode pair keeps
+       its well on the centre tap of its degeneration.
+     - LVS in ``signoff/opamp.toml``.
+   * - D6
+     - The output common mode sat 34 to 39 mV from vcm from a current-ratio
+       error at ``cmfb``.
+     - medium
+     - Loads in whole diode units, bleeds drawn from the tail; the error at
+       the cold corners is still over 25 mV (open item).
+     - ``startup`` at the corners and crossings.
 
 What the runs have shown
 ------------------------
 
-All figures are from the schematic at tt unless a corner is named. The row
-figures are from the CI run of ``signoff run`` on the design of commit d584b2b;
-the block figures are from ``make blocks`` and ``make r6-check`` on the same
-design, run once each and not in CI.
+The R entries below describe the first design (commit d584b2b), from its CI
+run and from ``make blocks`` and ``make r6-check`` on it. The D entries are
+from the second design, on the schematic unless they say extracted, from the
+runs named in the design notes and the README.
 
 R1
    The ``opamp`` bench reads a loaded GBW of 161 MHz at tt. ``function`` at
@@ -174,3 +231,28 @@ S2
    The planted fault ``rc_polarity`` shows the case: with the Rc of the Q
    second integrator reversed, outI still reads 36.2 dB of image attenuation
    while outQ reads -22.2 dB, and ``function_image`` fails on the outQ figure.
+
+D0, D1
+   On the schematic the loop margins are 69.8 degrees or more and the
+   common-mode margins 70.4 degrees or more at the three corners, and 65.2 and
+   63.9 degrees or more at the crossings. The loaded GBW after trim is 130.1,
+   140.4 and 115.0 MHz at tt, slow_cold and fast_hot (``opamp`` bench). The
+   extracted figures are those of the CI run.
+
+D2
+   ``offset`` reads 8.8 and 12.6 mV at 3 sigma (schematic).
+
+D3
+   ``tests/test_loopgain.py`` passes. ``make r6-check`` was not run on the
+   extracted opamp in this step.
+
+D4
+   Codes 13, 3 and 27 at the corners; 31 and 0, saturated by 3.6 and 1.7 LSB,
+   at the passive crossings (schematic).
+
+D5
+   ``signoff run signoff/opamp.toml`` passes DRC and LVS (172 devices, 18 ports).
+
+D6
+   ``startup`` reads 23.5, 32.8 and 9.6 mV at tt, slow_cold and fast_hot on the
+   schematic. The 30-sample ``startup`` run at tt was not run in this step.
