@@ -289,6 +289,11 @@ def margins(cases, positions=POSITIONS, includes=()):
     return figures
 
 
+def worst(figures, kind):
+    """Worst margin of one loop kind, dm or cm, over every probe and case."""
+    return min(value for key, value in figures.items() if key.startswith(f"pm_{kind}_"))
+
+
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
@@ -301,10 +306,8 @@ def main():
         print(f"loopgain: {error}", file=sys.stderr)
         return 1
 
-    differential = [value for key, value in figures.items() if key.startswith("pm_dm_")]
-    common = [value for key, value in figures.items() if key.startswith("pm_cm_")]
-    print(f"pm_deg = {min(differential):.3f}")
-    print(f"pm_cm_deg = {min(common):.3f}")
+    print(f"pm_deg = {worst(figures, 'dm'):.3f}")
+    print(f"pm_cm_deg = {worst(figures, 'cm'):.3f}")
     report(figures)
     return 0
 

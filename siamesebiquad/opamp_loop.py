@@ -3,7 +3,7 @@
 import sys
 
 from .errors import MeasurementError, SimulationError
-from .loopgain import POSITIONS, margins, report
+from .loopgain import POSITIONS, margins, report, worst
 
 # the rest of the filter around it, from the schematics
 CELLS = ("spice/bias.spice", "spice/vcm_ref.spice", "spice/trim_cap.spice", "spice/tgate.spice", "spice/ctrl.spice")
@@ -17,8 +17,7 @@ def main():
         print(f"opamp_loop: {error}", file=sys.stderr)
         return 1
 
-    differential = min(value for key, value in figures.items() if key.startswith("pm_dm_"))
-    common = min(value for key, value in figures.items() if key.startswith("pm_cm_"))
+    differential, common = worst(figures, "dm"), worst(figures, "cm")
     print(f"pm_deg = {min(differential, common):.3f}")
     print(f"pm_dm_deg = {differential:.3f}")
     print(f"pm_cm_deg = {common:.3f}")
