@@ -23,9 +23,10 @@ bench:
 crossing:
 	signoff sim $(CROSSINGS) $(BENCH) --corner $(CORNER) --samples 0
 
-# block benches that no row uses, recorded at one corner
+# block benches that no row uses, recorded at one corner; the opamp bench reads device currents,
+# which only the schematic's device names give
 blocks:
-	signoff sim $(CONFIG) opamp --corner $(CORNER)
+	signoff sim $(CONFIG) opamp --corner $(CORNER) --schematic
 	signoff sim $(CONFIG) switches --corner $(CORNER)
 	signoff sim $(CONFIG) integrator --corner $(CORNER)
 
@@ -54,7 +55,7 @@ r6-check:
 	rm -rf build/r6 && mkdir -p build/r6
 	git ls-files | tar -cf - -T - | tar -xf - -C build/r6
 	cd build/r6 && patch -p1 < tests/faults/cmfb_uncompensated.patch
-	cd build/r6 && $(PYTHON_EXE) layout/opamp.py
+	cd build/r6 && $(MAKE) layout
 	cd build/r6 && signoff sim $(CONFIG) loopgain --corner tt --samples 0
 
 clean:

@@ -86,7 +86,6 @@ cavg xdut.avg 0 1e-18
 
 .control
 save outp outn vcm xdut.d1p xdut.d1n vidd#branch vtp#branch vfcm#branch inoise_spectrum onoise_spectrum
-+ @m.xdut.xminp0.msky130_fd_pr__pfet_01v8[gm] @m.xdut.xmoutp.msky130_fd_pr__nfet_01v8[gm]
 
 * operating point
 op
@@ -95,9 +94,7 @@ let stage1_cm_v = (v(xdut.d1p) + v(xdut.d1n))/2
 let cm_error_mv = 1e3*((v(outp) + v(outn))/2 - v(vcm))
 let iout_p_ua = 1e6*@m.xdut.xmoutp.msky130_fd_pr__nfet_01v8[id]
 let iout_n_ua = 1e6*@m.xdut.xmoutn.msky130_fd_pr__nfet_01v8[id]
-let gm_pair_ms = 1e4*@m.xdut.xminp0.msky130_fd_pr__pfet_01v8[gm]
-let gm_out_ms = 1e3*@m.xdut.xmoutp.msky130_fd_pr__nfet_01v8[gm]
-print idd_ma stage1_cm_v cm_error_mv iout_p_ua iout_n_ua gm_pair_ms gm_out_ms
+print idd_ma stage1_cm_v cm_error_mv iout_p_ua iout_n_ua
 
 * open-loop gain with the feedback network as load
 alter @rswp[resistance] = 1e12
