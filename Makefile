@@ -3,7 +3,7 @@ CROSSINGS := signoff/crossings.toml
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all trim test pytest layout layout-png signoff bench crossing blocks r6-check clean
+.PHONY: all trim test pytest draw layout layout-png signoff bench crossing blocks r6-check clean
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 OPAMP := signoff/opamp.toml
@@ -34,10 +34,13 @@ test: pytest layout signoff
 
 # the drawn opamp, build/layout/opamp.gds, its extraction with the fingers merged for the
 # simulations, and the picture of it in doc/
-layout:
-	$(PYTHON_EXE) layout/opamp.py
+layout: draw
 	signoff extract layout/extract.toml opamp
 	$(PYTHON) layout/merge_fingers.py build/extracted/opamp.spice build/extracted/opamp_merged.spice
+
+# the GDS alone, which the planted layout fault rebuilds
+draw:
+	$(PYTHON_EXE) layout/opamp.py
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/opamp.gds doc/opamp_layout.png
