@@ -186,6 +186,26 @@ Load rows after a size change
    and shorted ``cmfb`` to ``d1n``. Each unit is now centred in a fixed
    9.45 um slot and its source bar is extended to its riser.
 
+Merged fingers and mirror finger widths
+   The extracted opamp read an output common mode 62 mV above vcm at tt
+   (``startup``, CI run of commit 6ad7654) against 23 mV on the schematic.
+   The cause was ours, in two parts. ``layout/merge_fingers.py`` merged
+   Magic's fingers into one device of the summed width, but the kit's models
+   are binned and shift the threshold with width, so one 16.5 um load passed
+   10% more current than six 2.75 um fingers (one operating point, both
+   written out). With the fingers kept, each as ``w`` of one finger and
+   ``m`` their count, the operating point of the merged netlist equals
+   Magic's own to the microvolt. That run then showed the layout's fault:
+   the pb diode was drawn as two 5 um fingers and the bias diode as four
+   2.5 um fingers, while the tails, sources and ``xmw`` they mirror to are
+   10 um fingers, so the tail current came out 14% below the schematic's
+   and the supply current 20%. Both diodes are now 10 um fingers (two for
+   pb, with ``xmnm`` two of ``xmnb``; four for the bias diode, fed 40 uA
+   from ``bias``), and the schematic writes every device as its drawn
+   fingers. The output common-mode error of the ``opamp`` bench's
+   operating point at tt is then 4.2 mV on the schematic and 5.4 mV
+   extracted (one run each, written out by hand from the bench's deck).
+
 Wire-load capacitors
    The schematic's estimated output wire loads (20 fF a side) are ideal
    capacitors that LVS refuses, and the layout replaces them, so they left

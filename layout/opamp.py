@@ -7,23 +7,24 @@ import sys
 import klayout.db as db
 
 # Schematic sizes from spice/opamp.spice: (w, l) in um, totals for one side
-BIAS = (10, 0.5)             # xmbias
+BIAS = (40, 0.5)             # xmbias0 to 3, four 10 um fingers like the sources it mirrors to
 WEAK = (200, 0.5)            # xmw
-PB_DIODE = (10, 0.5)         # xmpb
-MIRROR = (4, 2)              # xmnb, xmnm
+PB_DIODE = (20, 0.5)         # xmpb0, xmpb1, two 10 um fingers like the tails
+MIRROR = (4, 2)              # xmnb; xmnm0 and xmnm1 are two of it
 TAIL = (240, 0.5)            # xmtail0 to 3
-CM_TAIL = (41.5, 0.5)        # xmcmtaila, xmcmtailb
+CM_TAIL = (41.2, 0.5)        # xmcmtaila, xmcmtailb
 OUTPUT_SOURCE = (500, 0.5)   # xmsrc[pn]0 to 9
 PAIR = (600, 0.15)           # xmin[pn]0 to 5
 BLEED = (2, 0.5)             # xmbleed[pn]
 CASCODE = (200, 0.5)         # xmcas[pn]
 LOAD = (5.5, 1.5)            # one of xmload[pn]0 to 2, xmcmdiode, xmcmdummy
 LOAD_UNITS = 3
+PB_RISER = -60.5             # x of the pb riser, clear of the ib riser at -58 and nb at -63
 LOAD_SLOT = 9.45             # row pitch of a load unit less 1 um, for the risers above it
 OUTPUT = (100, 0.25)         # xmout[pn]
-CM_PAIR = (40, 0.15)         # xmcma, xmcmb
+CM_PAIR = (80, 0.15)         # xmcma, xmcmb
 RW_LENGTH = 46.04            # xrw
-RDEG_LENGTH, RDEG_COUNT = 23.76, 3   # xrdeg[pn]0 to 2; xrdegd, xrdegu are one each
+RDEG_LENGTH, RDEG_COUNT = 14.0, 3   # xrdeg[pn]0 to 2; xrdegd, xrdegu are one each
 RZ_LENGTH = 2.26             # xrz[pn]
 RAVG_LENGTH = 433            # xravg[pn]
 RCM_LENGTH = 52.98           # xrcma, xrcmb
@@ -663,7 +664,7 @@ def main(path="build/layout/opamp.gds"):
     trunk(top, "cmsc", TRACKS["cmsc_r"], -28.535, 28.535)
 
     # nfet row: output devices outside, loads interleaved between them
-    ptap(top, -71.8, Y_N - 1.8, 123.0)
+    ptap(top, -76.4, Y_N - 1.8, 127.6)
     label(top, "vss", 0, Y_N - 1.8 + 0.205)
     w, fingers = split(OUTPUT[0])
     length = span(OUTPUT[1], fingers)
@@ -676,11 +677,12 @@ def main(path="build/layout/opamp.gds"):
         riser(top, f"out{side}", sign * 45.6, [(Y_T + 5.0, "met2"), (TRACKS[f"out{side}"], "met4"), at(out["drain"]), (TRACKS[f"out{side}_r"], "met4")])
         trunk(top, f"out{side}", TRACKS[f"out{side}"], sign * 52.225, sign * 45.6)
 
-    # pb mirror from the weak-inversion branch, beyond the p side output device
+    # pb mirror from the weak-inversion branch, beyond the p side output device: the copy has
+    # twice the diode's fingers, of the same 2 um width
     w, fingers = split(MIRROR[0], MIRROR[0] / 2)
     mirror = []
-    for x, drain in ((-71.45, "nb"), (-61.0, "pb")):
-        device = fet(top, "nfet", w, MIRROR[1], fingers, x, Y_N, gate="nb", drain=drain, source="vss", dummy="vss", roles=True)
+    for x, drain, count in ((-76.03, "nb", fingers), (-65.58, "pb", 2 * fingers)):
+        device = fet(top, "nfet", w, MIRROR[1], count, x, Y_N, gate="nb", drain=drain, source="vss", dummy="vss", roles=True)
         source = device["source"][1]
         box(top, "met1", source.left, Y_N - 1.8 + 0.1, source.right, source.bottom + 0.05)
         mirror.append(device)
@@ -688,7 +690,7 @@ def main(path="build/layout/opamp.gds"):
     bar = box(top, "met1", diode["gate"][1].left, diode["gate"][1].bottom, copy["gate"][1].right, diode["gate"][1].top)
     strap(top, diode["drain"][1], bar)
     riser(top, "nb", -63.0, [(bar.center().y, "met1"), (TRACKS["nb"], "met4")])
-    riser(top, "pb", copy["drain"][1].center().x, [at(copy["drain"]), (TRACKS["pb"], "met4")])
+    riser(top, "pb", PB_RISER, [at(copy["drain"]), (TRACKS["pb"], "met4")])
 
     w, fingers = split(LOAD[0], LOAD[0] / 2)
     length = LOAD_SLOT
@@ -735,12 +737,14 @@ def main(path="build/layout/opamp.gds"):
     # common-mode error amplifier, A B B A in one well on cmsc
     w, fingers = split(CM_PAIR[0] / 2)
     length = span(CM_PAIR[1], fingers)
-    cm_cells = [(-7.1, "a"), (-3.05, "b"), (1.0, "b"), (5.05, "a")]
+    # cells on a 4.25 um pitch, which keeps the well 1.27 um from the cascodes' wells
+    edge = 6.375 + length / 2
+    cm_cells = [(-6.375 - length / 2, "a"), (-2.125 - length / 2, "b"), (2.125 - length / 2, "b"), (6.375 - length / 2, "a")]
     for x, which in cm_cells:
         gate, drain, source = ("avg", "cmfb", "cmsa") if which == "a" else ("vcm", "cmdum", "cmsb")
         half_pair = x + length / 2
         device = fet(top, "pfet", w, CM_PAIR[1], fingers, x, Y_C, gate=gate, drain=drain, source=source, body="cmsc", dummy=source, roles=True)
-        x_source = {"a": -4.05 if x < 0 else 4.05, "b": 0.0}[which]
+        x_source = {"a": -4.25 if x < 0 else 4.25, "b": 0.0}[which]
         extend(top, device["source"], x_source)
         riser(top, source, x_source, [at(device["source"]), (TRACKS[source], "met4")])
         riser(top, drain, half_pair, [at(device["drain"]), (TRACKS[drain], "met4")])
@@ -748,13 +752,13 @@ def main(path="build/layout/opamp.gds"):
         gates.setdefault(drain, []).append(half_pair)
         well_tap = device["body"]
     y_tap = well_tap[1].center().y
-    box(top, "met1", -7.1, well_tap[1].bottom, 7.1, well_tap[1].top)
-    box(top, "nwell", -7.1 - NWELL, Y_C - NWELL, 7.1 + NWELL, well_tap[1].top + 0.12 + NWELL)
+    box(top, "met1", -edge, well_tap[1].bottom, edge, well_tap[1].top)
+    box(top, "nwell", -edge - NWELL, Y_C - NWELL, edge + NWELL, well_tap[1].top + 0.12 + NWELL)
     riser(top, "cmsc", 0.0, [(y_tap, "met1"), (TRACKS["cmsc"], "met4")])
     riser(top, "cmsc", 8.3, [(TRACKS["cmsc_r"], "met4"), (TRACKS["cmsc"], "met4")])
     riser(top, "avg", -8.3, [(TRACKS["avg"], "met4"), (TRACKS["avg_c"], "met4")])
-    trunk(top, "avg", TRACKS["avg_c"], -8.3, 6.075)
-    trunk(top, "vcm", TRACKS["vcm"], -2.025, 2.025)
+    trunk(top, "avg", TRACKS["avg_c"], -8.3, 6.375)
+    trunk(top, "vcm", TRACKS["vcm"], -2.125, 2.125)
     label(top, "vcm", 0, TRACKS["vcm"], "met4")
     trunk(top, "cmsc", TRACKS["cmsc"], 0.0, 8.3)
 
@@ -766,7 +770,7 @@ def main(path="build/layout/opamp.gds"):
         trunk(top, net, TRACKS[net], min(drains[net]), max(drains[net]))
     label(top, "d1p", -30, TRACKS["d1p"], "met4")
     label(top, "d1n", 30, TRACKS["d1n"], "met4")
-    trunk(top, "cmsa", TRACKS["cmsa"], -22.505, 4.05)
+    trunk(top, "cmsa", TRACKS["cmsa"], -22.505, 4.25)
     trunk(top, "cmsb", TRACKS["cmsb"], 0.0, 22.505)
 
     # input pair, A B B A in one well on the tail, bleeds at the ends
@@ -864,7 +868,7 @@ def main(path="build/layout/opamp.gds"):
     for column in (x, x + length - 0.3):
         box(top, "met1", column, rail.top - 0.1, column + 0.3, diode["source"][1].top)
     riser(top, "pb", 1.0, [(gate_y, "met1"), (TRACKS["pb"], "met4")])
-    trunk(top, "pb", TRACKS["pb"], copy["drain"][1].center().x, 1.0)
+    trunk(top, "pb", TRACKS["pb"], PB_RISER, 1.0)
     trunk(top, "nb", TRACKS["nb"], -74.0, 74.0)
     trunk(top, "ws", TRACKS["ws"], -71.0, 71.0)
     label(top, "vdd", 0, tap_bar.center().y)

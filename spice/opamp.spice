@@ -66,91 +66,63 @@ xp0 plate0 b0 out vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 
 .subckt opamp inp inn outp outn vcm ib b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd vss
 
+* Each device is written as it is drawn: w is one finger and m its count (mult, the same count,
+* scales the kit's mismatch). The kit's models are binned and shift the threshold with width,
+* so a mirror's diode has the finger of the devices it mirrors to.
+
 * bias diode
-xmbias ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit cell, 10 uA from bias
+* Four 10 um units, the sources' finger, for 40 uA from bias: a diode of narrower fingers sits
+* on another model bin, and two 2.5 um fingers a side set the output current 15% low.
+xmbias ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=4 m=4 $ four 10 um fingers, 10 uA each
 
 * tail bias, proportional to absolute temperature over R
 * xmw runs at 1/20 of the diode's current density, so its source resistor carries about
 * n Ut ln 20 / R. In weak inversion the pair's gm is I/(n Ut), which makes gm follow 1/R of the
 * filter's own resistor material, and GBW = gm/Cc then holds after trim like R Cf.
-xmw nb ib ws vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58 $ 20 units at 12 uA, deep weak inversion
+xmw nb ib ws vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=20 m=20 $ 20 fingers at 12 uA, deep weak inversion
 xrw vdd ws vss sky130_fd_pr__res_high_po w=1.41 l=46.04 $ 10.9 kOhm, 0.11 V at 12 uA
-xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um for mirror accuracy
-xmnm pb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one tail unit
+xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 $ two 2 um fingers, 2 um long for mirror accuracy
+* The pb diode is two tail fingers at twice the current.
+xmnm pb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4 $ twice xmnb
+xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2 $ two tail fingers
 
 * tail
-xmtail0 tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 4 x 6 units, 130 uA at tt
-xmtail1 tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xmtail2 tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xmtail3 tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xmtail tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=24 m=24 $ 24 fingers, 130 uA at tt
 
 * input pair
 * Minimum length keeps the pair's |Vt| low enough for a 0.67 V input at 1.71 V and -40 C.
-xminp0 c1p inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58 $ 600/0.15 per side, weak inversion
-xminp1 c1p inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
-xminp2 c1p inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
-xminp3 c1p inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
-xminp4 c1p inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
-xminp5 c1p inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
-xminn0 c1n inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58 $ 600/0.15 per side, weak inversion
-xminn1 c1n inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
-xminn2 c1n inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
-xminn3 c1n inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
-xminn4 c1n inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
-xminn5 c1n inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
+xminp c1p inp tail tail sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=60 m=60 $ 600/0.15 per side in 60 fingers, weak inversion
+xminn c1n inn tail tail sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=60 m=60 $ 600/0.15 per side in 60 fingers, weak inversion
 
 * pair cascodes
 * The gates sit at vss. Each sits in its own well on its source, and its width keeps |Vgs| low,
 * so the pair keeps its drain-source headroom at fast_hot.
-xmcasp d1p vss c1p c1p sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58 $ the bare 0.15 um pair gives a stage-1 gain below 10
-xmcasn d1n vss c1n c1n sky130_fd_pr__pfet_01v8 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58 $ the bare 0.15 um pair gives a stage-1 gain below 10
+xmcasp d1p vss c1p c1p sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=20 m=20 $ the bare 0.15 um pair gives a stage-1 gain below 10
+xmcasn d1n vss c1n c1n sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=20 m=20 $ the bare 0.15 um pair gives a stage-1 gain below 10
 
 * stage-1 loads
 * Three cmfb diode units each, so the loads carry three times the error amplifier's current.
-xmloadp0 d1p cmfb degp vss sky130_fd_pr__nfet_01v8 w=5.5 l=1.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ unit, 1.5 um keeps the cmfb pole above the common-mode crossover
-xmloadp1 d1p cmfb degp vss sky130_fd_pr__nfet_01v8 w=5.5 l=1.5 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xmloadp2 d1p cmfb degp vss sky130_fd_pr__nfet_01v8 w=5.5 l=1.5 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xrdegp0 degp vss vss sky130_fd_pr__res_high_po w=1.41 l=23.76 $ unit, 5.76 kOhm, halves the load noise
-xrdegp1 degp vss vss sky130_fd_pr__res_high_po w=1.41 l=23.76
-xrdegp2 degp vss vss sky130_fd_pr__res_high_po w=1.41 l=23.76
-xmloadn0 d1n cmfb degn vss sky130_fd_pr__nfet_01v8 w=5.5 l=1.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ unit, 1.5 um keeps the cmfb pole above the common-mode crossover
-xmloadn1 d1n cmfb degn vss sky130_fd_pr__nfet_01v8 w=5.5 l=1.5 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xmloadn2 d1n cmfb degn vss sky130_fd_pr__nfet_01v8 w=5.5 l=1.5 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xrdegn0 degn vss vss sky130_fd_pr__res_high_po w=1.41 l=23.76 $ unit, 5.76 kOhm, halves the load noise
-xrdegn1 degn vss vss sky130_fd_pr__res_high_po w=1.41 l=23.76
-xrdegn2 degn vss vss sky130_fd_pr__res_high_po w=1.41 l=23.76
+xmloadp d1p cmfb degp vss sky130_fd_pr__nfet_01v8 w=2.75 l=1.5 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 mult=6 m=6 $ three units of two fingers, 1.5 um keeps the cmfb pole above the common-mode crossover
+xrdegp0 degp vss vss sky130_fd_pr__res_high_po w=1.41 l=14 $ unit, 3.4 kOhm; 0.2 V leaves the error amplifier range at ff_lowv_hot
+xrdegp1 degp vss vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrdegp2 degp vss vss sky130_fd_pr__res_high_po w=1.41 l=14
+xmloadn d1n cmfb degn vss sky130_fd_pr__nfet_01v8 w=2.75 l=1.5 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 mult=6 m=6 $ three units of two fingers, 1.5 um keeps the cmfb pole above the common-mode crossover
+xrdegn0 degn vss vss sky130_fd_pr__res_high_po w=1.41 l=14 $ unit, 3.4 kOhm; 0.2 V leaves the error amplifier range at ff_lowv_hot
+xrdegn1 degn vss vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrdegn2 degn vss vss sky130_fd_pr__res_high_po w=1.41 l=14
 
 * start-up bleed
 * With every output at VDD the pair and the loads are off, and these lift the stage-1 outputs so
 * that the output devices turn on. They draw from the tail, so the loads still carry exactly the
 * tail current and the output common mode keeps no bleed error.
-xmbleedp d1p ib tail tail sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens when the pair is off
-xmbleedn d1n ib tail tail sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens when the pair is off
+xmbleedp d1p ib tail tail sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2 $ two 1 um fingers, opens when the pair is off
+xmbleedn d1n ib tail tail sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2 $ two 1 um fingers, opens when the pair is off
 
 * output stage
-xmoutp outp d1p vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.25 ad=29 as=29 pd=200.58 ps=200.58 $ gm about 8 mS at 500 uA, 0.25 um for gain into 3 kOhm
-xmoutn outn d1n vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.25 ad=29 as=29 pd=200.58 ps=200.58 $ gm about 8 mS at 500 uA, 0.25 um for gain into 3 kOhm
-xmsrcp0 outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 10 x 5 units, 500 uA
-xmsrcp1 outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xmsrcp2 outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xmsrcp3 outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xmsrcp4 outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xmsrcp5 outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xmsrcp6 outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xmsrcp7 outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xmsrcp8 outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xmsrcp9 outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xmsrcn0 outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 10 x 5 units, 500 uA
-xmsrcn1 outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xmsrcn2 outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xmsrcn3 outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xmsrcn4 outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xmsrcn5 outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xmsrcn6 outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xmsrcn7 outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xmsrcn8 outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xmsrcn9 outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xmoutp outp d1p vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=10 m=10 $ ten fingers, gm about 8 mS at 500 uA, 0.25 um for gain into 3 kOhm
+xmoutn outn d1n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=10 m=10 $ ten fingers, gm about 8 mS at 500 uA, 0.25 um for gain into 3 kOhm
+xmsrcp outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=50 m=50 $ 50 fingers, 500 uA
+xmsrcn outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=50 m=50 $ 50 fingers, 500 uA
 
 * Miller compensation, trimmed with Cf
 xccp d1p zp b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd vss miller_cap
@@ -169,18 +141,18 @@ xccmn outn avg sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.3 pF
 
 * common-mode error amplifier
 * Degenerated between two tails, with its well on the centre tap. Its tails follow the main
-* tail's bias, and 4.15 rather than 4 units centres the output common mode over the corners.
-xmcmtaila cmsa pb vdd vdd sky130_fd_pr__pfet_01v8 w=41.5 l=0.5 ad=12.035 as=12.035 pd=83.58 ps=83.58 $ 4.15 units
-xmcmtailb cmsb pb vdd vdd sky130_fd_pr__pfet_01v8 w=41.5 l=0.5 ad=12.035 as=12.035 pd=83.58 ps=83.58 $ 4.15 units
+* tail's bias, and 4.12 rather than 4 units centres the output common mode over the corners.
+xmcmtaila cmsa pb vdd vdd sky130_fd_pr__pfet_01v8 w=10.3 l=0.5 ad=2.987 as=2.987 pd=21.18 ps=21.18 mult=4 m=4 $ four fingers, 4.12 tail units
+xmcmtailb cmsb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10.3 l=0.5 ad=2.987 as=2.987 pd=21.18 ps=21.18 mult=4 m=4 $ four fingers, 4.12 tail units
 xrcma cmsa cmsc vss sky130_fd_pr__res_high_po w=1.41 l=52.98 $ 12.5 kOhm a half, sets the common-mode crossover
 xrcmb cmsb cmsc vss sky130_fd_pr__res_high_po w=1.41 l=52.98 $ 12.5 kOhm a half
-xmcma cmfb avg cmsa cmsc sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion at the same headroom as the main pair
-xmcmb cmdum vcm cmsb cmsc sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion at the same headroom as the main pair
+xmcma cmfb avg cmsa cmsc sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=8 m=8 $ 80/0.15 in eight fingers, weak inversion, Vsg low enough for its tail at -40 C
+xmcmb cmdum vcm cmsb cmsc sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=8 m=8 $ 80/0.15 in eight fingers, weak inversion, Vsg low enough for its tail at -40 C
 
 * cmfb diode, one load unit
-xmcmdiode cmfb cmfb degd vss sky130_fd_pr__nfet_01v8 w=5.5 l=1.5 ad=1.595 as=1.595 pd=11.58 ps=11.58
-xmcmdummy cmdum cmdum degu vss sky130_fd_pr__nfet_01v8 w=5.5 l=1.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ balances the error amplifier
-xrdegd degd vss vss sky130_fd_pr__res_high_po w=1.41 l=23.76 $ one load unit
-xrdegu degu vss vss sky130_fd_pr__res_high_po w=1.41 l=23.76 $ one load unit
+xmcmdiode cmfb cmfb degd vss sky130_fd_pr__nfet_01v8 w=2.75 l=1.5 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 mult=2 m=2 $ one load unit, two fingers
+xmcmdummy cmdum cmdum degu vss sky130_fd_pr__nfet_01v8 w=2.75 l=1.5 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 mult=2 m=2 $ balances the error amplifier
+xrdegd degd vss vss sky130_fd_pr__res_high_po w=1.41 l=14 $ one load unit
+xrdegu degu vss vss sky130_fd_pr__res_high_po w=1.41 l=14 $ one load unit
 
 .ends opamp

@@ -25,15 +25,27 @@ def devices(text):
     return [line.split() for line in text.splitlines() if line.startswith(("xm", "cw", "X4"))]
 
 
-def test_fingers_in_either_order_add_up_and_dummies_go():
+def test_fingers_in_either_order_share_one_instance_with_a_multiplier():
     lines = devices(merge_fingers.merge(NETLIST))
     mos = [fields for fields in lines if fields[0].startswith("xm")]
     assert len(mos) == 2
     first = dict(field.split("=") for field in mos[0][6:])
     assert mos[0][1:5] == ["d", "g", "s", "b"]
-    assert float(first["w"]) == 20 and float(first["ad"]) == 2 and float(first["as"]) == 4
-    assert float(first["pd"]) == 8 and float(first["ps"]) == 12 and float(first["l"]) == 0.5
-    assert float(dict(field.split("=") for field in mos[1][6:])["l"]) == 1
+    assert float(first["w"]) == 10 and float(first["l"]) == 0.5
+    assert first["m"] == "2" and first["mult"] == "2"
+    assert float(first["ad"]) == 1 and float(first["as"]) == 2
+    assert float(first["pd"]) == 4 and float(first["ps"]) == 6
+    second = dict(field.split("=") for field in mos[1][6:])
+    assert float(second["w"]) == 5 and float(second["l"]) == 1 and second["m"] == "1"
+
+
+def test_fingers_of_another_width_stay_apart():
+    # the kit's models are binned by width, so a wider finger is not one more of the narrow ones
+    text = NETLIST.replace("X3 d g s b sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1\n+ ps=4 w=5 l=1",
+                           "X3 d g s b sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1\n+ ps=4 w=5 l=0.5")
+    mos = [fields for fields in devices(merge_fingers.merge(text)) if fields[0].startswith("xm")]
+    widths = sorted(float(dict(field.split("=") for field in fields[6:])["w"]) for fields in mos)
+    assert widths == [5, 10]
 
 
 def test_parallel_capacitors_add_and_other_devices_stay():
