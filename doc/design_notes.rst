@@ -96,8 +96,24 @@ Common-mode error at the cold corners
    with the outputs 556 mV above vcm after a start from VDD at tt; tails of
    1 and 2 um for all mirrors from the tail bias, which left the cold
    corners 40 to 58 mV below vcm; and a smaller degeneration of the error
-   amplifier, which the common-mode margin does not allow. The plan's 25 mV
-   is therefore not met at slow_cold and ss_cold_low (see the open items).
+   amplifier, which the common-mode margin does not allow.
+
+   With the opamp written as its drawn fingers (see the layout entry on
+   merged fingers) the error went to -48 and -71 mV at slow_cold and
+   fast_hot, and ff_lowv_hot settled with the outputs 520 mV low. There the
+   load stack (the diode's Vgs and 0.3 V across its degeneration) reached
+   the error amplifier's source, which sits at vcm plus its Vsg, so the
+   amplifier had no range left. Two changes mended both ends: the load
+   degeneration went from 5.76 to 3.4 kOhm a unit (0.2 V), which gives the
+   hot corners their range back, and the error-amplifier pair went from 40
+   to 80 um at the same current, which lowers its Vsg at -40 C and gives its
+   tails the headroom they lacked. The tails are 4.12 units. On the
+   extracted opamp the ``startup`` rows read 15.7, 7.4 and 0.2 mV at tt,
+   slow_cold and fast_hot (run of ``signoff/siamesebiquad.toml`` at commit
+   b500044) and 2.4, 18.6 and 7.7 mV at ff_lowv_hot, ss_cold_low and
+   ff_hot_high (run of ``signoff/crossings.toml`` at the same commit), all
+   within the plan's 25 mV. The input-referred noise rose from 116.7 to
+   119.7 uV with the smaller degeneration.
 
 Opamp, earlier entries
 ----------------------
@@ -202,9 +218,9 @@ Merged fingers and mirror finger widths
    and the supply current 20%. Both diodes are now 10 um fingers (two for
    pb, with ``xmnm`` two of ``xmnb``; four for the bias diode, fed 40 uA
    from ``bias``), and the schematic writes every device as its drawn
-   fingers. The output common-mode error of the ``opamp`` bench's
-   operating point at tt is then 4.2 mV on the schematic and 5.4 mV
-   extracted (one run each, written out by hand from the bench's deck).
+   fingers. The output common-mode error at tt is then 4.2 mV on the
+   schematic and 5.4 mV extracted (the operating point of the ``opamp``
+   bench's circuit in a deck of its own, one run each).
 
 Wire-load capacitors
    The schematic's estimated output wire loads (20 fF a side) are ideal

@@ -172,7 +172,7 @@ def probe_levels():
     return integrator
 
 
-def deck_text(header, netlist, mode, code, positions=POSITIONS, includes=()):
+def deck_text(header, netlist, mode, code, positions=POSITIONS, includes=(), tag=""):
     cells = "".join(f".include {name}\n" for name in includes)
     return f"""* loop gain probes, mode {mode}, code {code}
 .include {header}
@@ -191,14 +191,17 @@ vqn inqn_s cm 0
 .control
 set wr_singlescale
 set wr_vecnames
-{control_text(positions)}
+{control_text(positions, tag)}
 .endc
 .end
 """
 
 
-def control_text(positions=POSITIONS):
-    """Each probe run switches the injections with alter, so the netlist is parsed once."""
+def control_text(positions=POSITIONS, tag=""):
+    """Each probe run switches the injections with alter, so the netlist is parsed once.
+
+    The probe files start with tag, so that every case keeps its own files for the plots.
+    """
     # Only the probe vectors are kept, because every node of four AC runs a position costs gigabytes.
     saved = []
     for path in positions.values():
@@ -223,7 +226,7 @@ def control_text(positions=POSITIONS):
             sources = list(injections)
             lines.append(f"ac {SWEEP}")
             lines.append(measure)
-            lines.append(f"wrdata {name}_{suffix} {column}")
+            lines.append(f"wrdata {tag}{name}_{suffix} {column}")
     return "\n".join(lines)
 
 
@@ -277,11 +280,11 @@ def margins(cases, positions=POSITIONS, includes=()):
     (folder / "levels_probe.spice").write_text(probe_levels())
     for mode, code in cases:
         deck = folder / f"loop_{mode}_{code}.sp"
-        deck.write_text(deck_text(header, netlist_path, mode, code, positions, includes))
+        deck.write_text(deck_text(header, netlist_path, mode, code, positions, includes, tag=f"{mode}_c{code}_"))
         run(deck, folder)
         for name in positions:
             for kind in ("dm", "cm"):
-                freq, gain = loop_gain(folder, name, kind)
+                freq, gain = loop_gain(folder, f"{mode}_c{code}_{name}", kind)
                 found, rises = phase_margin(freq, gain)
                 label = f"{name}_{mode}_c{code}"
                 figures[f"pm_{kind}_{label}_deg"] = min(found)

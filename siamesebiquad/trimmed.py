@@ -26,12 +26,8 @@ def bench_deck(template, code, header, netlist):
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    spiceinit(folder)
+def trim_and_sweep(folder, header, netlist, vdd):
+    """The tester's search on the transistors, then the filter figures at the found code."""
 
     def measure_lag(code):
         name = f"tone_code{code:02d}"
@@ -53,15 +49,25 @@ def main():
         # one code serves both channels, so the search follows their mean lag
         return sum(lags) / len(lags)
 
+    result = search(measure_lag)
+    sweep = folder / "sweep"
+    sweep.mkdir(exist_ok=True)
+    spiceinit(sweep)
+    deck = sweep / "function.sp"
+    deck.write_text(bench_deck("benches/function.sp", result.code, header, netlist))
+    run(deck, sweep)
+    figures, missing = filter_figures(sweep)
+    return result, figures, missing
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    spiceinit(folder)
     try:
-        result = search(measure_lag)
-        sweep = folder / "sweep"
-        sweep.mkdir(exist_ok=True)
-        spiceinit(sweep)
-        deck = sweep / "function.sp"
-        deck.write_text(bench_deck("benches/function.sp", result.code, header, netlist))
-        run(deck, sweep)
-        figures, missing = filter_figures(sweep)
+        result, figures, missing = trim_and_sweep(folder, header, netlist, vdd)
     except (MeasurementError, SimulationError, TrimError) as error:
         print(f"trimmed: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,152 @@
+"""Model bench: block figures at the corner feed the model, which is compared with the transistors after trim."""
+
+import math
+import os
+import re
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+from . import model
+from .errors import MeasurementError, SimulationError, TrimError
+from .spice import ROOT, run, spiceinit
+from .trimmed import trim_and_sweep
+
+BLOCK_FIGURES = (
+    "r_unit_ohm", "ron_ohm", "dc_gain", "gain_10meg", "phase_10meg", "cin_f", "cf_code0_f", "cf_code31_f",
+    "dc_gain_pp", "gain_10meg_pp", "phase_10meg_pp", "noise_v_rthz",
+)
+
+# the unit resistor of model_blocks.sp and its drawn value at tt
+UNIT_LENGTH_UM = 52.85
+UNIT_TT_OHM = model.RES_BODY_OHM_PER_UM * (UNIT_LENGTH_UM + model.RES_LENGTH_ADD_UM) + model.RES_HEAD_OHM
+
+# Kit mismatch of pfet_01v8 threshold, sw_mm_vth0 / sqrt(l w mult) (models_global.spice), and the
+# input pair's drawn size. The degenerated loads add about 1% to the pair's own figure.
+PFET_VTH_MISMATCH = 5.856e-3
+PAIR_L_UM, PAIR_W_UM, PAIR_FINGERS = 0.15, 10.0, 60
+
+# excess phase below this is taken as none
+PHASE_FLOOR_DEG = 0.01
+PROBE_HZ = 10e6
+
+
+def blocks_deck(code, header, netlist):
+    lines = (ROOT / "benches/model_blocks.sp").read_text().splitlines()
+    body = "\n".join(lines[1:])
+    body, count = re.subn(r"^\.param code=\d+$", f".param code={code}", body, flags=re.M)
+    if count != 1:
+        raise SimulationError("benches/model_blocks.sp has no single '.param code=N' line")
+    return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
+
+
+def read_figures(text, names):
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, flags=re.M)
+        if not found:
+            raise MeasurementError(f"the block run printed no {name}")
+        try:
+            value = float(found[-1])
+        except ValueError:
+            raise MeasurementError(f"the block run printed {name} = {found[-1]!r}, not a number") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"the block run printed a non-finite {name}")
+        figures[name] = value
+    return figures
+
+
+def second_pole(gain_at_probe, phase_deg, dc_gain):
+    """Second pole in Hz from the phase at the probe frequency; negative for a net lead."""
+    first_pole = PROBE_HZ * gain_at_probe / dc_gain
+    excess = -(phase_deg + math.degrees(math.atan(PROBE_HZ / first_pole)))
+    if abs(excess) < PHASE_FLOOR_DEG:
+        excess = math.copysign(PHASE_FLOOR_DEG, excess)
+    return PROBE_HZ / math.tan(math.radians(excess))
+
+
+def model_parameters(blocks, code, temperature_c, load):
+    """Model parameters from the block figures, with the opamp loaded as in lowpass or polyphase mode."""
+    suffix = "_pp" if load == "polyphase" else ""
+    dc_gain = blocks["dc_gain" + suffix]
+    gain = blocks["gain_10meg" + suffix]
+    pair_sigma = PFET_VTH_MISMATCH / math.sqrt(PAIR_L_UM * PAIR_W_UM * PAIR_FINGERS)
+    return model.nominal_parameters(
+        r_scale=blocks["r_unit_ohm"] / UNIT_TT_OHM,
+        tgate_ohm=blocks["ron_ohm"],
+        cf_fixed_f=blocks["cf_code0_f"],
+        cf_unit_f=(blocks["cf_code31_f"] - blocks["cf_code0_f"]) / 31,
+        dc_gain=dc_gain,
+        gbw_hz=gain * PROBE_HZ,
+        pole2_hz=second_pole(gain, blocks["phase_10meg" + suffix], dc_gain),
+        cin_f=blocks["cin_f"],
+        offset_sigma_v=math.sqrt(2.0) * pair_sigma,
+        noise_v_rthz=blocks["noise_v_rthz"],
+        code_ref=code,
+        temperature_k=temperature_c + 273.15,
+    )
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temperature_c = float(os.environ["SIGNOFF_TEMP"])
+    spiceinit(folder)
+
+    try:
+        # transistors: the tester's search, then the figures at the found code
+        transistors = folder / "transistors"
+        transistors.mkdir(exist_ok=True)
+        spiceinit(transistors)
+        result, figures, missing = trim_and_sweep(transistors, header, netlist, vdd)
+        if "image_db" not in figures:
+            raise MeasurementError(f"no transistor image figure: {missing.get('image_db', 'not measured')}")
+
+        # blocks at that code
+        blocks_folder = folder / "blocks"
+        blocks_folder.mkdir(exist_ok=True)
+        spiceinit(blocks_folder)
+        deck = blocks_folder / "blocks.sp"
+        deck.write_text(blocks_deck(result.code, header, netlist))
+        blocks = read_figures(run(deck, blocks_folder), BLOCK_FIGURES)
+
+        # model, lowpass figures with the lowpass load and polyphase ones with the polyphase load
+        lowpass = model_parameters(blocks, result.code, temperature_c, "lowpass")
+        polyphase = model_parameters(blocks, result.code, temperature_c, "polyphase")
+        model_trim = model.trim(lowpass)
+        model_figures = {
+            "model_image_db": model.image_db(polyphase, result.code),
+            "model_pp_centre_mhz": model.pp_centre_mhz(polyphase, result.code),
+            "model_lp_f3db_mhz": model.lp_f3db_mhz(lowpass, result.code),
+            "model_offset_mv": model.offset_mv(lowpass),
+            "model_input_noise_uv": model.input_noise_uv(lowpass, result.code),
+        }
+    except (MeasurementError, SimulationError, TrimError, model.ModelError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    print(f"r_scale = {lowpass.r_scale:.4f}")
+    print(f"tgate_ohm = {lowpass.tgate_ohm:.1f}")
+    print(f"cf_fixed_ff = {1e15 * lowpass.cf_fixed_f:.2f}")
+    print(f"cf_unit_ff = {1e15 * lowpass.cf_unit_f:.3f}")
+    for name, parameters in (("lp", lowpass), ("pp", polyphase)):
+        print(f"opamp_dc_gain_db_{name} = {20 * math.log10(parameters.dc_gain):.2f}")
+        print(f"opamp_gbw_mhz_{name} = {parameters.gbw_hz / 1e6:.2f}")
+        print(f"opamp_pole2_mhz_{name} = {parameters.pole2_hz / 1e6:.1f}")
+    print(f"opamp_cin_ff = {1e15 * lowpass.cin_f:.1f}")
+    print(f"opamp_noise_nv = {1e9 * lowpass.noise_v_rthz:.3f}")
+    print(f"trim_code = {result.code}")
+    print(f"model_trim_code = {model_trim.code}")
+    for name in ("image_db", "lp_f3db_mhz", "pp_centre_mhz"):
+        if name in figures:
+            print(f"{name} = {figures[name]:.4f}")
+    for name, value in model_figures.items():
+        print(f"{name} = {value:.4f}")
+    print(f"image_error_db = {abs(model_figures['model_image_db'] - figures['image_db']):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,105 @@
+"""Model records too long for CI: the mismatch yield of image attenuation and the whole code range."""
+
+import os
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+from . import model
+from .errors import MeasurementError, SimulationError, TrimError
+from .model_bench import BLOCK_FIGURES, blocks_deck, model_parameters, read_figures
+from .spice import run, spiceinit
+
+SAMPLES = 1000
+FIRST_SEED = 1
+LIMITS_DB = (27.0, 30.0)
+BLOCK_CODE = model.NOMINAL_CODE
+
+
+def polyphase_load(sample, polyphase):
+    """The sample with the opamp figures measured under the polyphase load."""
+    return replace(sample, dc_gain=polyphase.dc_gain, gbw_hz=polyphase.gbw_hz, pole2_hz=polyphase.pole2_hz)
+
+
+def mismatch_yield(lowpass, polyphase):
+    """Each sample is trimmed by the tester's search on itself, then judged on its image figure."""
+    images, failures = [], []
+    for seed in range(FIRST_SEED, FIRST_SEED + SAMPLES):
+        sample = model.draw_mismatch(lowpass, seed)
+        try:
+            code = model.trim(sample).code
+            images.append((seed, code, model.image_db(polyphase_load(sample, polyphase), code)))
+        except (MeasurementError, TrimError, model.ModelError) as error:
+            failures.append((seed, str(error)))
+    return images, failures
+
+
+def code_range(lowpass, polyphase):
+    rows = []
+    for code in range(2 ** len(lowpass.bit_units)):
+        rows.append((code, model.image_db(polyphase, code), model.lp_f3db_mhz(lowpass, code), model.lag_deg(lowpass, code)))
+    return rows
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    corner = os.environ["SIGNOFF_CORNER"]
+    temperature_c = float(os.environ["SIGNOFF_TEMP"])
+    spiceinit(folder)
+
+    try:
+        deck = folder / "blocks.sp"
+        deck.write_text(blocks_deck(BLOCK_CODE, header, netlist))
+        blocks = read_figures(run(deck, folder), BLOCK_FIGURES)
+        lowpass = model_parameters(blocks, BLOCK_CODE, temperature_c, "lowpass")
+        polyphase = model_parameters(blocks, BLOCK_CODE, temperature_c, "polyphase")
+        rows = code_range(lowpass, polyphase)
+        images = failures = None
+        if corner == "tt":
+            images, failures = mismatch_yield(lowpass, polyphase)
+    except (MeasurementError, SimulationError, TrimError, model.ModelError) as error:
+        print(f"model_records: {error}", file=sys.stderr)
+        return 1
+
+    lines = [f"### {corner}", "",
+             f"Block figures at code {BLOCK_CODE} from `benches/model_blocks.sp` at {corner}, then the model.", ""]
+    if images is not None:
+        values = sorted(image for _, _, image in images)
+        lines.append(f"{SAMPLES} mismatch samples (seeds {FIRST_SEED} to {FIRST_SEED + SAMPLES - 1}), each trimmed by the"
+                     " tester's search on itself:")
+        lines.append("")
+        lines.append("| Figure | Value |")
+        lines.append("|---|---|")
+        lines.append(f"| samples judged | {len(images)} |")
+        lines.append(f"| samples whose search failed | {len(failures)} |")
+        if values:
+            lines.append(f"| worst image attenuation | {values[0]:.2f} dB |")
+            lines.append(f"| median image attenuation | {values[len(values) // 2]:.2f} dB |")
+        for limit in LIMITS_DB:
+            passed = sum(1 for value in values if value >= limit)
+            share = 100.0 * passed / SAMPLES
+            lines.append(f"| yield against {limit:g} dB | {passed} of {SAMPLES} ({share:.1f}%) |")
+            print(f"yield_{limit:g}db_pct = {share:.2f}")
+        for seed, reason in failures:
+            lines.append(f"| seed {seed} failed | {reason} |")
+        lines.append("")
+        print(f"samples_failed = {len(failures)}")
+        if values:
+            print(f"image_worst_db = {values[0]:.3f}")
+
+    lines += ["Over the whole code range:", "", "| Code | Image (dB) | Lowpass -3 dB (MHz) | Lag at 7.5 MHz (deg) |",
+              "|---|---|---|---|"]
+    for code, image, corner_mhz, lag in rows:
+        lines.append(f"| {code} | {image:.2f} | {corner_mhz:.3f} | {lag:.2f} |")
+    lines.append("")
+    (folder / "records.md").write_text("\n".join(lines))
+    print(f"image_min_over_codes_db = {min(row[1] for row in rows):.3f}")
+    print(f"lp_f3db_code0_mhz = {rows[0][2]:.3f}")
+    print(f"lp_f3db_code31_mhz = {rows[-1][2]:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
