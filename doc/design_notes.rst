@@ -227,6 +227,33 @@ Wire-load capacitors
    capacitors that LVS refuses, and the layout replaces them, so they left
    ``spice/opamp.spice`` once the cell was drawn.
 
+The model
+---------
+
+Opamp phase lead
+   The ``model`` bench first fitted a second pole from the opamp's excess
+   phase at 10 MHz, but the extracted opamp reads -88.3 degrees there at tt,
+   1.7 degrees of lead from its nulling zero, and no positive pole gives a
+   lead. The model's second pole may now be negative, which stands for that
+   net lead near the integrators' frequencies (-381 MHz with the lowpass
+   load and -242 MHz with the polyphase load at tt).
+
+Frequencies against the transistors
+   At the transistors' code the model puts the lowpass corner and the
+   polyphase centre about 3% low (7.21 against 7.46 MHz and 1.911 against
+   1.957 MHz at tt, ``signoff sim`` of ``model`` at commit b500044), and its
+   own search lands one code lower. Its image figure agrees within 0.13 dB,
+   because the image figure hangs on the shape of the response more than on
+   its centre. The cause of the frequency offset has not been traced; the
+   measured capacitance of ``trim_cap`` at code 0 (1.967 pF against the
+   drawn 1.875 pF) and the estimated wire loads of the model are the first
+   suspects.
+
+Loop-gain probe files
+   ``loopgain`` wrote the probe files of every mode and code under the same
+   names, so only the last case was left for the datasheet's loop-gain plot.
+   The files now carry the mode and code.
+
 Benches and measurements
 ------------------------
 

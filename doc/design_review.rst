@@ -78,12 +78,14 @@ table say what each run has shown so far.
      - Resistors centred on the corner spread with two codes spare at each end;
        the res-low/cap-low and res-high/cap-high crossings are run.
      - ``trimmed`` at slow_cold and fast_hot (``trim_code``,
-       ``trim_saturated``); crossing runs, not built yet.
+       ``trim_saturated``); ``trimmed`` at the crossings of
+       ``signoff/crossings.toml``.
    * - R9
      - The drawn opamp's configuration had no locked limits of its own.
      - low
      - Its limits are locked when the layout step starts.
-     - Not built yet (layout step).
+     - ``signoff/opamp.toml`` includes the locked ``signoff/opamp.limits.toml``
+       (DRC, LVS, ``opamp_loop``).
    * - R10
      - With the 1 kOhm bench source the thermal noise is near 155 uVrms, not
        135, before flicker noise.
@@ -108,8 +110,8 @@ table say what each run has shown so far.
        component, and the lowpass corner and polyphase centre come from the
        channel farther from its target.
      - ``tests/test_response.py`` (worse channel in both orders); ``function``
-       and ``trimmed`` print both channels. The model is not built yet and
-       must use the same definition.
+       and ``trimmed`` print both channels, and ``siamesebiquad/model.py``
+       computes its figures with the same functions; ``tests/test_model.py``.
    * - D0
      - The first opamp's loaded GBW ran from 121 to 238 MHz over the corners
        and crossings, which failed both loop margins, the lowpass corner and
@@ -130,7 +132,7 @@ table say what each run has shown so far.
        which failed offset, noise and the common-mode margin; see the design
        notes).
      - ``opamp`` bench (``gbw_mhz``) with ``--at code=N`` at the code each
-       corner trims to.
+       corner trims to; the ``model`` bench prints the extracted opamp's GBW.
    * - D2
      - Split tails put their current mismatch into the offset.
      - high
@@ -164,9 +166,11 @@ table say what each run has shown so far.
      - The output common mode sat 34 to 39 mV from vcm from a current-ratio
        error at ``cmfb``.
      - medium
-     - Loads in whole diode units, bleeds drawn from the tail; the error at
-       the cold corners is still over 25 mV (open item).
-     - ``startup`` at the corners and crossings.
+     - Loads in whole diode units, bleeds drawn from the tail, every mirror
+       drawn in one finger width, a wider error-amplifier pair and a smaller
+       load degeneration (design notes).
+     - ``startup`` at the corners and crossings; one 30-sample ``startup`` at
+       tt (open item under mismatch).
 
 What the runs have shown
 ------------------------
@@ -233,26 +237,37 @@ S2
    while outQ reads -22.2 dB, and ``function_image`` fails on the outQ figure.
 
 D0, D1
-   On the schematic the loop margins are 69.8 degrees or more and the
-   common-mode margins 70.4 degrees or more at the three corners, and 65.2 and
-   63.9 degrees or more at the crossings. The loaded GBW after trim is 130.1,
-   140.4 and 115.0 MHz at tt, slow_cold and fast_hot (``opamp`` bench). The
-   extracted figures are those of the CI run.
+   The schematic figures are from ``signoff sim`` runs of ``trimmed``,
+   ``loopgain`` and ``opamp`` on the sources of commit b500044, and the
+   extracted ones from ``signoff run signoff/siamesebiquad.toml`` and
+   ``signoff/crossings.toml`` at commit b7eac61 (the same circuits). On the
+   schematic the loop margins are 69.4 degrees or more and the common-mode
+   margins 74.4 degrees or more at the three corners; extracted, 68.5 and
+   73.6 degrees or more, and 63.4 and 63.4 degrees or more at the crossings.
+   The loaded GBW after trim is 138.7, 148.0 and 123.1 MHz at tt, slow_cold
+   and fast_hot on the schematic (``opamp`` bench at codes 13, 3 and 28),
+   within 11% of the tt figure.
 
 D2
-   ``offset`` reads 8.8 and 12.6 mV at 3 sigma (schematic).
+   ``offset`` reads 8.1 and 10.4 mV at 3 sigma with the extracted opamp.
 
 D3
-   ``tests/test_loopgain.py`` passes. ``make r6-check`` was not run on the
-   extracted opamp in this step.
+   ``tests/test_loopgain.py`` passes. ``make r6-check`` on the extracted opamp
+   (commit b500044) reads a common-mode margin of 62.5 degrees at tt with the
+   CMFB compensation capacitors removed, against 79.1 degrees with them, so
+   the probe sees the common-mode loop. The row still holds without them, so
+   that run no longer ends in an error.
 
 D4
-   Codes 13, 3 and 27 at the corners; 31 and 0, saturated by 3.6 and 1.7 LSB,
-   at the passive crossings (schematic).
+   Codes 13, 3 and 27 at the corners with the extracted opamp (13, 3 and 28 on
+   the schematic); 26 at ff_lowv_hot, and 31 and 0, saturated by 3.39 and
+   1.58 LSB, at the passive crossings.
 
 D5
-   ``signoff run signoff/opamp.toml`` passes DRC and LVS (172 devices, 18 ports).
+   ``signoff run signoff/opamp.toml`` passes DRC and LVS.
 
 D6
-   ``startup`` reads 23.5, 32.8 and 9.6 mV at tt, slow_cold and fast_hot on the
-   schematic. The 30-sample ``startup`` run at tt was not run in this step.
+   ``startup`` with the extracted opamp reads 15.7, 7.4 and 0.2 mV at tt,
+   slow_cold and fast_hot and 2.4, 18.6 and 7.7 mV at the three crossings.
+   The 30-sample ``startup`` run at tt (commit b500044) reads 21.2 to
+   108.7 mV with a sigma of 20.7 mV, which is listed as an open item.

@@ -114,24 +114,16 @@ def test_datasheet_without_markers_fails(project):
 
 # Garbled and missing input
 
-def test_garbled_value_fails(project):
+@pytest.mark.parametrize("old, new, message", [
+    ("36.2", "36.2x", "line 2: value '36.2x' of row image is not a number"),
+    ("power,slow,11.2,mW,schematic", "power,slow,11.2", "line 5 has 3 fields"),
+    ("35.1", "nan", "not finite"),
+    ("power,slow,11.2,mW,schematic", "power,slow,11.2,mW,schematic\ngain,tt,1.0,dB,schematic", "row gain is not a row"),
+])
+def test_garbled_values_fail(project, old, new, message):
     values = project / "run/spec/values.csv"
-    values.write_text(values.read_text().replace("36.2", "36.2x"))
-    with pytest.raises(datasheet.DatasheetError, match="line 2: value '36.2x' of row image is not a number"):
-        build(project)
-
-
-def test_short_line_fails(project):
-    values = project / "run/spec/values.csv"
-    values.write_text(values.read_text().replace("power,slow,11.2,mW,schematic", "power,slow,11.2"))
-    with pytest.raises(datasheet.DatasheetError, match="line 5 has 3 fields"):
-        build(project)
-
-
-def test_not_finite_value_fails(project):
-    values = project / "run/spec/values.csv"
-    values.write_text(values.read_text().replace("35.1", "nan"))
-    with pytest.raises(datasheet.DatasheetError, match="not finite"):
+    values.write_text(values.read_text().replace(old, new))
+    with pytest.raises(datasheet.DatasheetError, match=message):
         build(project)
 
 
@@ -153,13 +145,6 @@ def test_row_without_limit_fails(project):
     limits = project / "signoff/tiny.limits.toml"
     limits.write_text(limits.read_text().replace("max = 16\n", ""))
     with pytest.raises(datasheet.DatasheetError, match="power has no min or max"):
-        build(project)
-
-
-def test_row_unknown_to_the_configuration_fails(project):
-    values = project / "run/spec/values.csv"
-    values.write_text(values.read_text() + "gain,tt,1.0,dB,schematic\n")
-    with pytest.raises(datasheet.DatasheetError, match="row gain is not a row"):
         build(project)
 
 

@@ -28,65 +28,90 @@ zero-IF. One 5-bit code on all eight feedback capacitors is set on the tester.
 ## Results
 
 The opamp is drawn (`layout/opamp.py`, 217.8 x 182.4 um, 39,717 um2) and every
-row of `signoff/siamesebiquad.toml` simulates its extracted netlist, with
-Magic's fingers merged (`layout/merge_fingers.py`), in all four positions.
-The schematic column is one run of `signoff run signoff/siamesebiquad.toml` on
-the working tree that became commit ff5efe7, before the opamp's wire loads left
-its schematic and its `[[cell]]` entry was added. The extracted column is the
-run of `.ci/run` on a clean clone of commit 6e190fa; where it says "see CI"
-the figure is the one that run prints, and it was not copied here.
+row of `signoff/siamesebiquad.toml` simulates its extracted netlist in all
+four positions, with Magic's fingers merged into instances of the finger's
+width and a multiplier (`layout/merge_fingers.py`). The extracted column is
+`signoff run signoff/siamesebiquad.toml` at commit b7eac61 on this machine.
+The schematic column is `signoff sim` of `trimmed`, `loopgain` and `opamp`
+with `--schematic` on the sources of commit b500044, whose circuits are those
+of b7eac61; a row marked "not run" was not run on the schematic at those
+sources. The datasheet (`doc/datasheet.md`) gives every row with its corner.
 
 | Row | Limit | Schematic | Extracted opamp | Bench |
 |---|---|---|---|---|
-| image attenuation, nominal code 14 | at least 30 dB | 36.43 dB (tt) | 36.56 dB (tt, `signoff sim`) | `function` |
-| lowpass -3 dB frequency, nominal code 14 | 7.125 to 7.875 MHz | 7.315 MHz (tt) | 7.343 MHz (tt, `signoff sim`) | `function` |
-| trim code found by the search | | 13, 3, 27 | 12 at tt (`signoff sim`) | `trimmed` |
-| image attenuation after trim | at least 30 dB | 36.06 dB worst (fast_hot) | see CI | `trimmed` |
-| image attenuation, 30 mismatch samples | at least 27 dB | 35.41 dB worst | see CI | `trimmed` |
-| lowpass -3 dB frequency after trim | 7.125 to 7.875 MHz | 7.36 to 7.70 MHz | 7.627 MHz at tt (`signoff sim`), see CI | `trimmed` |
-| polyphase centre after trim | 1.9 to 2.1 MHz | 1.934 to 2.016 MHz | 1.991 MHz at tt (`signoff sim`), see CI | `trimmed` |
-| search error | at most 1 LSB | 0.45 LSB (slow_cold) | see CI | `trimmed` |
-| output offset I, Q (3 sigma, 30 samples) | at most 20 mV | 8.8 mV, 12.6 mV | see CI | `offset` |
-| opamp loop phase margin | at least 55 deg | 69.8 deg (fast_hot) | see CI | `loopgain` |
-| CMFB loop phase margin | at least 55 deg | 70.4 deg (fast_hot) | see CI | `loopgain` |
-| opamp alone in int2, polyphase (own row) | at least 55 deg | | 71.5 deg at tt (`signoff sim`), see CI | `opamp_loop` |
-| output common-mode error after start-up | at most 50 mV | 32.8 mV (slow_cold) | see CI | `startup` |
-| power, both channels | at most 16 mW | 10.37 mW | see CI | `power` |
-| input-referred noise (stretch) | at most 150 uV | 117.6 uV | see CI | `noise` |
-| model against transistors | at most 1.5 dB | not built yet | | `model` |
+| image attenuation, nominal code 14 | at least 30 dB | not run | 36.44 dB (tt) | `function` |
+| lowpass -3 dB frequency, nominal code 14 | 7.125 to 7.875 MHz | not run | 7.320 MHz (tt) | `function` |
+| trim code found by the search | | 13, 3, 28 | 13, 3, 27 | `trimmed` |
+| image attenuation after trim | at least 30 dB | 36.11 dB worst (fast_hot) | 36.08 dB worst (fast_hot) | `trimmed` |
+| image attenuation, 30 mismatch samples | at least 27 dB | not run | 35.28 dB worst (tt, sample 8) | `trimmed` |
+| lowpass -3 dB frequency after trim | 7.125 to 7.875 MHz | 7.32 to 7.56 MHz | 7.36 to 7.71 MHz | `trimmed` |
+| polyphase centre after trim | 1.9 to 2.1 MHz | 1.932 to 1.989 MHz | 1.932 to 2.017 MHz | `trimmed` |
+| search error | at most 1 LSB | 0.40 LSB (tt) | 0.46 LSB (slow_cold) | `trimmed` |
+| output offset I, Q (3 sigma, 30 samples) | at most 20 mV | not run | 8.1 mV, 10.4 mV | `offset` |
+| opamp loop phase margin | at least 55 deg | 69.4 deg (fast_hot) | 68.5 deg (fast_hot) | `loopgain` |
+| CMFB loop phase margin | at least 55 deg | 74.4 deg (slow_cold) | 73.6 deg (slow_cold) | `loopgain` |
+| opamp alone in int2, polyphase (own row) | at least 55 deg | | 68.5 deg (fast_hot, `signoff/opamp.toml` run at b7eac61) | `opamp_loop` |
+| output common-mode error after start-up | at most 50 mV | 14.6 mV (tt only) | 15.7 mV (tt) | `startup` |
+| power, both channels | at most 16 mW | not run | 11.24 mW | `power` |
+| input-referred noise (stretch) | at most 150 uV | not run | 119.7 uV | `noise` |
+| model against transistors, image | at most 1.5 dB | | 0.18 dB worst (slow_cold) | `model` |
 
 Image figures are the worse of outI and outQ, and the lowpass corner and
 polyphase centre are read from the channel farther from its target. The
-crossings are rows of `signoff/crossings.toml`; on the schematic (one
-`trimmed` run each and one `signoff run` of that configuration, before the
-last re-centring for loopgain and startup) the search finds codes 26, 31
-(saturated, 3.6 LSB short) and 0 (saturated, 1.7 LSB short) at ff_lowv_hot,
-ss_cold_low and ff_hot_high, with the lowpass corner at 7.81, 7.81 and
-7.38 MHz, the polyphase centre at 2.042, 2.059 and 1.923 MHz, loop margins of
-65.2 degrees or more and common-mode margins of 63.9 degrees or more. The
-rows that are not met and the parts not built yet are in `signoff/pending`,
-which CI prints.
+`model` row compares the Python model (`siamesebiquad/model.py`), fed by
+block simulations at the corner, with the transistors at the code their own
+search finds. The model's lowpass corner and polyphase centre run about 3%
+below the transistors' (design notes).
 
-The opamp's loaded GBW (gain times frequency at 10 MHz, `opamp` bench with
-`--at code=N` at the code the search finds) is 130.1, 140.4 and 115.0 MHz at
-tt, slow_cold and fast_hot on the schematic (codes 12, 2 and 27 of an earlier
-centring), within 15% of the typical value. Its wiring capacitance is
-2456 fF in all (`signoff run` of the cell, pex figure).
+At the crossings of `signoff/crossings.toml` (run at commit b7eac61,
+extracted opamp) the search finds codes 26, 31 (saturated, 3.39 LSB short) and
+0 (saturated, 1.58 LSB short) at ff_lowv_hot, ss_cold_low and ff_hot_high, with
+the lowpass corner at 7.82, 7.80 and 7.39 MHz, the polyphase centre at 2.043,
+2.057 and 1.924 MHz, loop margins of 63.4 degrees or more, common-mode margins
+of 63.4 degrees or more and a common-mode error of 18.6 mV or less. The rows
+not met and the parts not built yet are in `signoff/pending`, which CI prints.
+
+Schematic and extracted opamp side by side at the three corners:
+
+| Figure | Schematic tt / slow_cold / fast_hot | Extracted tt / slow_cold / fast_hot |
+|---|---|---|
+| loaded GBW after trim (MHz) | 138.7 / 148.0 / 123.1 | 128.8 / 138.1 / 115.4 |
+| opamp DC gain, 3 kOhm load (dB) | 70.0 / 76.3 / 61.9 | 70.0 / 76.3 / 62.1 |
+| loop_pm (deg) | 72.5 / 75.5 / 69.4 | 71.2 / 74.2 / 68.5 |
+| cm_loop_pm (deg) | 78.6 / 74.4 / 76.8 | 79.1 / 73.6 / 77.2 |
+| image after trim (dB) | 36.16 / 36.24 / 36.11 | 36.26 / 36.34 / 36.08 |
+| lp_f3db after trim (MHz) | 7.426 / 7.324 / 7.563 | 7.458 / 7.357 / 7.706 |
+| pp_centre after trim (MHz) | 1.958 / 1.932 / 1.989 | 1.957 / 1.932 / 2.017 |
+
+The schematic GBW and DC gain are from the `opamp` bench at the code each
+corner trims to (13, 3 and 28); the extracted ones are printed by the `model`
+bench from `benches/model_blocks.sp` with the int1 lowpass load at the
+extracted run's codes (13, 3 and 27). The opamp's wiring capacitance is
+2456 fF in all (`signoff run signoff/opamp.toml`, pex figure).
+
+Records too long for CI use the model: `make model-records` writes
+`doc/model_records.md` (commit b7eac61). 1000 mismatch samples at tt, each
+trimmed by the search on itself, give 100% yield against both 27 and 30 dB
+(worst 35.38 dB). Over the whole code range the untrimmed image falls to
+31.6, 23.2 and 25.9 dB at tt, slow_cold and fast_hot at the far ends of the
+array.
 
 ## Run time
 
 Measured on this machine (8 cores), one ngspice thread a run.
 
-| Run | CPU time |
+| Run | Time |
 |---|---|
-| one trim transient with the schematic opamp | 10 s |
-| one trim transient with Magic's netlist, fingers unmerged | 100 s |
-| one `trimmed` point, extracted and merged | 50 s |
-| the `function` deck | 13 s |
+| one trim transient with the schematic opamp | 10 s CPU |
+| one trim transient with Magic's netlist, fingers unmerged | 100 s CPU |
+| `signoff run signoff/siamesebiquad.toml`, spec check | 825 s |
+| the same run's planted faults (two) | 139 s |
+| `make model-records` (three corners, 1000 samples at tt), after the layout | 30 s |
 
 Magic's netlist has about 470 MOS fingers and 600 capacitors an opamp, and each
-ngspice run then needs 1.9 GB; the merge brings the MOS to 54 an opamp. The
-whole CI run is measured in the closing records of the CI run itself.
+ngspice run then needs 1.9 GB; the merge brings the MOS to 54 instances an
+opamp. The whole CI run is measured in the closing records of the CI run
+itself.
 
 ## Using it
 
@@ -94,7 +119,8 @@ The main job runs the tester trim search and the filter figures at typical:
 
     make trim
 
-The tests are the unit tests of the trim procedure and the measurements,
+The tests are the unit tests of the trim procedure, the measurements, the
+model and the datasheet scripts,
 then the layout, its extraction, and the whole sign-off run of every
 configuration in `signoff/` (the macro, the crossings and the drawn opamp).
 `.ci/run` calls this command:
@@ -106,8 +132,12 @@ designing, and `make crossing BENCH=trimmed CORNER=ss_cold_low` the same at a
 crossing. `make layout` draws the opamp and extracts it, and `make layout-png`
 redraws `doc/opamp_layout.png` from it. `make blocks` runs the block benches that no row uses (`opamp`,
 `switches`, `integrator`), and `make r6-check` runs `loopgain` at tt on a copy
-whose CMFB compensation is removed from the schematic and the layout. That run is expected to miss the
-common-mode margin row, so the target ends with an error.
+whose CMFB compensation is removed from the schematic and the layout. On the
+extracted opamp that copy reads 62.5 degrees of common-mode margin against
+79.1 with the compensation (commit b500044), so the row still holds there.
+`make model-records` writes the model's long records to
+`doc/model_records.md`, and `make datasheet RUN="name of the run"` makes the
+datasheet's table and plots from the last sign-off runs in `build/signoff/`.
 
 ## What it needs
 
@@ -117,6 +147,7 @@ common-mode margin row, so the target ends with an error.
 - ngspice 45 and the sky130A PDK under `$PDK_ROOT`.
 - Python 3.11 with numpy and pytest, which `.ci/run` installs, and a Python
   with the `klayout` module (`$PYTHON_EXE`, else `.ci/run` installs it).
+  `make datasheet` installs matplotlib for the plots.
 
 ## Files
 
@@ -124,8 +155,8 @@ common-mode margin row, so the target ends with an error.
 |---|---|
 | `spice/` | one block a file: `opamp`, `bias`, `vcm_ref`, `trim_cap`, `tgate`, `ctrl` (leaf cells) and `integrator`, `channel`, `siamesebiquad` (levels) |
 | `benches/` | ngspice testbenches and the shared bench fixture |
-| `siamesebiquad/` | the tester trim search, the response and loop-gain measurements, the command benches |
+| `siamesebiquad/` | the tester trim search, the response and loop-gain measurements, the Python model, the command benches |
 | `layout/` | the opamp's layout script, the finger merge, the picture script |
 | `signoff/` | the macro, crossing and opamp configurations, the copies of the locked limits, the open items |
 | `tests/` | pytest, the planted fault patches, test inputs in `tests/cases/` |
-| `doc/` | the design review table, the design notes, the layout picture |
+| `doc/` | the datasheet, its generator and plot scripts and plots, the design review table, the design notes, the model records, the layout picture |
