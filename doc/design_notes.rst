@@ -115,6 +115,19 @@ Common-mode error at the cold corners
    within the plan's 25 mV. The input-referred noise rose from 116.7 to
    119.7 uV with the smaller degeneration.
 
+Common-mode error under mismatch
+   One 30-sample ``startup`` run at tt on the extracted opamp (commit
+   b500044) reads 21.2 to 108.7 mV with a sigma of 20.7 mV, against the
+   locked 50 mV that the corners meet without mismatch. The opamp alone in
+   the ``opamp`` bench's loop gives a sigma of 31 mV over 16 seeds. With the
+   kit's mismatch scaled away from one group of devices at a time (by their
+   ``mult``), the error-amplifier tail on the ``cmfb`` side brings it to
+   16 mV and all the tail mirrors together to 10 mV, while the input pairs and
+   the loads hardly matter. Each tail current error reaches the output through
+   the 12.5 kOhm degeneration of the error amplifier. A smaller degeneration
+   raises the common-mode crossover, and larger tails need the top row
+   redrawn, so neither is done yet (open item).
+
 Opamp, earlier entries
 ----------------------
 
