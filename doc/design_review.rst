@@ -249,7 +249,7 @@ D0, D1
    within 11% of the tt figure.
 
 D2
-   ``offset`` reads 8.1 and 10.4 mV at 3 sigma with the extracted opamp.
+   ``offset`` reads 8.07 and 10.45 mV at 3 sigma with the extracted opamp.
 
 D3
    ``tests/test_loopgain.py`` passes. ``make r6-check`` on the extracted opamp

@@ -47,7 +47,7 @@ sources. The datasheet (`doc/datasheet.md`) gives every row with its corner.
 | lowpass -3 dB frequency after trim | 7.125 to 7.875 MHz | 7.32 to 7.56 MHz | 7.36 to 7.71 MHz | `trimmed` |
 | polyphase centre after trim | 1.9 to 2.1 MHz | 1.932 to 1.989 MHz | 1.932 to 2.017 MHz | `trimmed` |
 | search error | at most 1 LSB | 0.40 LSB (tt) | 0.46 LSB (slow_cold) | `trimmed` |
-| output offset I, Q (3 sigma, 30 samples) | at most 20 mV | not run | 8.1 mV, 10.4 mV | `offset` |
+| output offset I, Q (3 sigma, 30 samples) | at most 20 mV | not run | 8.07 mV, 10.45 mV | `offset` |
 | opamp loop phase margin | at least 55 deg | 69.4 deg (fast_hot) | 68.5 deg (fast_hot) | `loopgain` |
 | CMFB loop phase margin | at least 55 deg | 74.4 deg (slow_cold) | 73.6 deg (slow_cold) | `loopgain` |
 | opamp alone in int2, polyphase (own row) | at least 55 deg | | 68.5 deg (fast_hot, `signoff/opamp.toml` run at b7eac61) | `opamp_loop` |
@@ -95,6 +95,21 @@ trimmed by the search on itself, give 100% yield against both 27 and 30 dB
 (worst 35.38 dB). Over the whole code range the untrimmed image falls to
 31.6, 23.2 and 25.9 dB at tt, slow_cold and fast_hot at the far ends of the
 array.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the
+project; each must fail the check named, and in the runs at commit b7eac61
+each did.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `rc_polarity.patch` | the Q second integrator takes +I through Rc | `function_image` (outQ) |
+| `trim_cap_fixed_plate.patch` | one of the two fixed plates of `trim_cap` left out | `trim_converged`; the `model` bench's `cf_fixed_ff` falls from 1967 to 1029 fF at tt |
+| `miller_switch_short.patch` | the riser of each Miller bit's switch gate stops on the complement's trunk in the layout | LVS of `signoff/opamp.toml` |
+
+The `cf_fixed_ff` figures are from `benches/model_blocks.sp` run at tt with
+the extracted opamp, with and without the patch, outside signoff.
 
 ## Run time
 
