@@ -124,9 +124,10 @@ Common-mode error under mismatch
    ``mult``), the error-amplifier tail on the ``cmfb`` side brings it to
    16 mV and all the tail mirrors together to 10 mV, while the input pairs and
    the loads hardly matter. Each tail current error reaches the output through
-   the 12.5 kOhm degeneration of the error amplifier. A smaller degeneration
-   raises the common-mode crossover, and larger tails need the top row
-   redrawn, so neither is done yet (open item).
+   the 12.5 kOhm degeneration of the error amplifier. Halving that
+   degeneration brings the sigma to 17.4 mV on the same seeds, but it raises
+   the common-mode crossover, and larger tails need the top row redrawn, so
+   neither is in the design yet (open item).
 
 Opamp, earlier entries
 ----------------------
