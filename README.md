@@ -119,14 +119,20 @@ Measured on this machine (8 cores), one ngspice thread a run.
 |---|---|
 | one trim transient with the schematic opamp | 10 s CPU |
 | one trim transient with Magic's netlist, fingers unmerged | 100 s CPU |
-| `signoff run signoff/siamesebiquad.toml`, spec check | 825 s |
+| `signoff run signoff/siamesebiquad.toml`, spec check, alone on the machine | 825 s |
 | the same run's planted faults (two) | 139 s |
 | `make model-records` (three corners, 1000 samples at tt), after the layout | 30 s |
 
 Magic's netlist has about 470 MOS fingers and 600 capacitors an opamp, and each
 ngspice run then needs 1.9 GB; the merge brings the MOS to 54 instances an
-opamp. The whole CI run is measured in the closing records of the CI run
-itself.
+opamp.
+
+The whole of `.ci/run` on a clean clone of commit 3cc4fdf took 25 min 20 s on
+8 cores, with 112.7 min of CPU time. Two cores would need at least 56 min,
+half the CPU time. The macro's spec check dominates (1019 s in that run): the
+trim search with its 30 mismatch samples, and the `loopgain` runs, which go
+one after another at each corner. The crossings took 325 s, the macro's
+planted faults 109 s and the opamp's configuration about a minute.
 
 ## Using it
 
