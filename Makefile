@@ -78,7 +78,7 @@ model-records: layout
 RUN ?= signoff run at commit $(shell git rev-parse --short HEAD)
 datasheet:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	$(PYTHON) doc/datasheet.py build/signoff/siamesebiquad build/signoff/crossings --run "$(RUN)" --out doc/datasheet.md
+	$(PYTHON) doc/datasheet.py build/signoff/siamesebiquad build/signoff/crossings build/signoff/opamp --run "$(RUN)" --out doc/datasheet.md
 	$(PYTHON) doc/plots.py build/signoff/siamesebiquad --out doc/
 
 clean:

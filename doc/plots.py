@@ -19,6 +19,7 @@ from datasheet import DatasheetError, load_configuration, read_report
 from siamesebiquad.errors import MeasurementError
 from siamesebiquad.figures import CENTRE_TARGET_HZ, LOWPASS_TARGET_HZ, load_sweep
 from siamesebiquad.loopgain import loop_gain, phase_margin
+from siamesebiquad.model_bench import read_figures
 
 SIZE_INCHES = (8, 5)
 DPI = 100
@@ -198,19 +199,8 @@ MODEL_FIGURES = (("image_db", "image (dB)"), ("lp_f3db_mhz", "lowpass -3 dB (MHz
 def read_model(log):
     if not log.is_file():
         raise PlotError(f"{log} does not exist")
-    values = {}
-    for line in log.read_text().splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals and name.strip().replace("_", "").isalnum():
-            try:
-                values[name.strip()] = float(value)
-            except ValueError:
-                raise PlotError(f"{log}: {line.strip()!r} does not hold a number") from None
-    for name, _ in MODEL_FIGURES:
-        for key in (name, "model_" + name):
-            if key not in values:
-                raise PlotError(f"{log} holds no {key}")
-    return values
+    names = [key for name, _ in MODEL_FIGURES for key in (name, "model_" + name)]
+    return read_figures(log.read_text(), names)
 
 
 def model_plot(run, corners, source, path):

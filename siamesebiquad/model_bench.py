@@ -4,13 +4,12 @@ import math
 import os
 import re
 import sys
-from dataclasses import replace
 from pathlib import Path
 
 from . import model
 from .errors import MeasurementError, SimulationError, TrimError
-from .spice import ROOT, run, spiceinit
-from .trimmed import trim_and_sweep
+from .spice import run, spiceinit
+from .trimmed import bench_deck, trim_and_sweep
 
 BLOCK_FIGURES = (
     "r_unit_ohm", "ron_ohm", "dc_gain", "gain_10meg", "phase_10meg", "cin_f", "cf_code0_f", "cf_code31_f",
@@ -31,27 +30,18 @@ PHASE_FLOOR_DEG = 0.01
 PROBE_HZ = 10e6
 
 
-def blocks_deck(code, header, netlist):
-    lines = (ROOT / "benches/model_blocks.sp").read_text().splitlines()
-    body = "\n".join(lines[1:])
-    body, count = re.subn(r"^\.param code=\d+$", f".param code={code}", body, flags=re.M)
-    if count != 1:
-        raise SimulationError("benches/model_blocks.sp has no single '.param code=N' line")
-    return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
-
-
 def read_figures(text, names):
     figures = {}
     for name in names:
         found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, flags=re.M)
         if not found:
-            raise MeasurementError(f"the block run printed no {name}")
+            raise MeasurementError(f"the run printed no {name}")
         try:
             value = float(found[-1])
         except ValueError:
-            raise MeasurementError(f"the block run printed {name} = {found[-1]!r}, not a number") from None
+            raise MeasurementError(f"the run printed {name} = {found[-1]!r}, not a number") from None
         if not math.isfinite(value):
-            raise MeasurementError(f"the block run printed a non-finite {name}")
+            raise MeasurementError(f"the run printed a non-finite {name}")
         figures[name] = value
     return figures
 
@@ -109,7 +99,7 @@ def main():
         blocks_folder.mkdir(exist_ok=True)
         spiceinit(blocks_folder)
         deck = blocks_folder / "blocks.sp"
-        deck.write_text(blocks_deck(result.code, header, netlist))
+        deck.write_text(bench_deck("benches/model_blocks.sp", result.code, header, netlist))
         blocks = read_figures(run(deck, blocks_folder), BLOCK_FIGURES)
 
         # model, lowpass figures with the lowpass load and polyphase ones with the polyphase load

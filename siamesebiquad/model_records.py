@@ -7,8 +7,9 @@ from pathlib import Path
 
 from . import model
 from .errors import MeasurementError, SimulationError, TrimError
-from .model_bench import BLOCK_FIGURES, blocks_deck, model_parameters, read_figures
+from .model_bench import BLOCK_FIGURES, model_parameters, read_figures
 from .spice import run, spiceinit
+from .trimmed import bench_deck
 
 SAMPLES = 1000
 FIRST_SEED = 1
@@ -51,7 +52,7 @@ def main():
 
     try:
         deck = folder / "blocks.sp"
-        deck.write_text(blocks_deck(BLOCK_CODE, header, netlist))
+        deck.write_text(bench_deck("benches/model_blocks.sp", BLOCK_CODE, header, netlist))
         blocks = read_figures(run(deck, folder), BLOCK_FIGURES)
         lowpass = model_parameters(blocks, BLOCK_CODE, temperature_c, "lowpass")
         polyphase = model_parameters(blocks, BLOCK_CODE, temperature_c, "polyphase")

@@ -20,9 +20,9 @@ def bench_deck(template, code, header, netlist):
     """A bench deck with the corner's header and cells, at one trim code."""
     lines = (ROOT / template).read_text().splitlines()
     body = "\n".join(lines[1:])
-    body, count = re.subn(r"^\.param mode=(\d) code=\d+$", rf".param mode=\1 code={code}", body, flags=re.M)
+    body, count = re.subn(r"^(\.param (?:mode=\d )?code=)\d+$", rf"\g<1>{code}", body, flags=re.M)
     if count != 1:
-        raise SimulationError(f"{template} has no single '.param mode=M code=N' line")
+        raise SimulationError(f"{template} has no single '.param [mode=M] code=N' line")
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
 
 
