@@ -113,7 +113,10 @@ the extracted opamp, with and without the patch, outside signoff.
 
 ## Run time
 
-Measured on this machine (8 cores), one ngspice thread a run.
+Measured on this machine (8 cores), one ngspice thread a run. The two
+single-transient figures are from development runs of an earlier session on
+the opamp of that time, whose outputs were not kept; the others are from the
+runs at commit b7eac61 named above.
 
 | Run | Time |
 |---|---|
