@@ -29,7 +29,11 @@ vb3b b3b 0 {(1 - bit3)*vdd}
 vb2b b2b 0 {(1 - bit2)*vdd}
 vb1b b1b 0 {(1 - bit1)*vdd}
 vb0b b0b 0 {(1 - bit0)*vdd}
-xdut inp inn outp outn vcm ib b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdda 0 opamp
+* The input common mode can be raised above the loop's own for the headroom run.
+vshift shift 0 0
+eshp inpd inp shift 0 1
+eshn innd inn shift 0 1
+xdut inpd innd outp outn vcm ib b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdda 0 opamp
 
 * loop probes
 * The differential loop is broken at the outputs with a Tian probe (series voltage and shunt current
@@ -72,6 +76,11 @@ einn vinn vcm vind 0 -0.5
 cinp vinp inp 1e-18
 cinn vinn inn 1e-18
 
+* common-mode current error, into both stage-1 outputs
+vskew skew 0 0
+gskewp 0 xdut.d1p skew 0 1u
+gskewn 0 xdut.d1n skew 0 1u
+
 * common-mode loop break
 * A 1 F capacitor forces cmfb for AC only, so the DC point stays closed-loop. The run is repeated with
 * the sense node avg grounded for AC, which removes the error amplifier's return current.
@@ -85,16 +94,37 @@ cavg xdut.avg 0 1e-18
 .ic v(outp)={vdd} v(outn)={vdd} v(inp)={vdd} v(inn)={vdd} v(xdut.d1p)=0 v(xdut.d1n)=0 v(xdut.cmfb)=0
 
 .control
-save outp outn vcm xdut.d1p xdut.d1n vidd#branch vtp#branch vfcm#branch inoise_spectrum onoise_spectrum
+save outp outn inpd innd vcm xdut.d1p xdut.d1n vidd#branch vtp#branch vfcm#branch inoise_spectrum onoise_spectrum
 
 * operating point
 op
 let idd_ma = 1e3*i(vidd)
 let stage1_cm_v = (v(xdut.d1p) + v(xdut.d1n))/2
 let cm_error_mv = 1e3*((v(outp) + v(outn))/2 - v(vcm))
-let iout_p_ua = 1e6*@m.xdut.xmoutp.msky130_fd_pr__nfet_01v8[id]
-let iout_n_ua = 1e6*@m.xdut.xmoutn.msky130_fd_pr__nfet_01v8[id]
+let iout_p_ua = 1e6*@m.xdut.xmoutp.msky130_fd_pr__nfet_01v8_lvt[id]
+let iout_n_ua = 1e6*@m.xdut.xmoutn.msky130_fd_pr__nfet_01v8_lvt[id]
 print idd_ma stage1_cm_v cm_error_mv iout_p_ua iout_n_ua
+
+* correction against a current-ratio error: 1 uA more into both stage-1 outputs
+* DC sweeps start each point from the last, where a fresh operating point would not converge.
+dc vskew 0 1 1
+let out_cm_mv = 1e3*((v(outp) + v(outn))/2 - v(vcm))
+let cm_shift_mv_per_ua = out_cm_mv[1] - out_cm_mv[0]
+print cm_shift_mv_per_ua
+
+* tail headroom with the input common mode 50 mV above vcm
+dc vshift 0 50m 10m
+let input_cm_shift_mv = 1e3*((v(inpd)[5] + v(innd)[5])/2 - v(vcm)[5])
+
+* The devices hold the state of the sweep's last point.
+let margin_tail = abs(@m.xdut.xmtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmtail.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_cma = abs(@m.xdut.xmcmtaila.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmcmtaila.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_cmb = abs(@m.xdut.xmcmtailb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmcmtailb.msky130_fd_pr__pfet_01v8[vdsat])
+let tail_margin_main_mv = 1e3*margin_tail
+let tail_margin_cma_mv = 1e3*margin_cma
+let tail_margin_cmb_mv = 1e3*margin_cmb
+let tail_margin_mv = 1e3*min(margin_tail, min(margin_cma, margin_cmb))
+print input_cm_shift_mv tail_margin_main_mv tail_margin_cma_mv tail_margin_cmb_mv tail_margin_mv
 
 * open-loop gain with the feedback network as load
 alter @rswp[resistance] = 1e12

@@ -90,23 +90,26 @@ xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=
 xmtail tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=24 m=24 $ 24 fingers, 130 uA at tt
 
 * input pair
-* Minimum length keeps the pair's |Vt| low enough for a 0.67 V input at 1.71 V and -40 C.
-xminp c1p inp tail tail sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=60 m=60 $ 600/0.15 per side in 60 fingers, weak inversion
-xminn c1n inn tail tail sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=60 m=60 $ 600/0.15 per side in 60 fingers, weak inversion
+* Low-Vt devices leave the tail 100 mV of headroom at 1.71 V and -40 C with the input 50 mV
+* above vcm. The well sits on vdd, so the body effect lifts the tail at fast_hot, where the
+* low-Vt pair would otherwise squeeze its own drain-source voltage under the cascodes.
+xminp c1p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=36 m=36 $ 360/0.5 per side in 36 fingers, weak inversion
+xminn c1n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=36 m=36 $ 360/0.5 per side in 36 fingers, weak inversion
 
 * pair cascodes
 * The gates sit at vss. Each sits in its own well on its source, and its width keeps |Vgs| low,
 * so the pair keeps its drain-source headroom at fast_hot.
-xmcasp d1p vss c1p c1p sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=20 m=20 $ the bare 0.15 um pair gives a stage-1 gain below 10
-xmcasn d1n vss c1n c1n sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=20 m=20 $ the bare 0.15 um pair gives a stage-1 gain below 10
+xmcasp d1p vss c1p c1p sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=20 m=20 $ the pair alone gives too little stage-1 gain into the loads
+xmcasn d1n vss c1n c1n sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=20 m=20 $ the pair alone gives too little stage-1 gain into the loads
 
 * stage-1 loads
 * Three cmfb diode units each, so the loads carry three times the error amplifier's current.
-xmloadp d1p cmfb degp vss sky130_fd_pr__nfet_01v8 w=2.75 l=1.5 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 mult=6 m=6 $ three units of two fingers, 1.5 um keeps the cmfb pole above the common-mode crossover
+* Low-Vt and 5.5 um fingers keep them in saturation under the low-Vt output devices at fast_hot.
+xmloadp d1p cmfb degp vss sky130_fd_pr__nfet_01v8_lvt w=5.5 l=1.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 mult=6 m=6 $ three units of two 5.5 um fingers, 1.5 um keeps the cmfb pole above the common-mode crossover
 xrdegp0 degp vss vss sky130_fd_pr__res_high_po w=1.41 l=14 $ unit, 3.4 kOhm; 0.2 V leaves the error amplifier range at ff_lowv_hot
 xrdegp1 degp vss vss sky130_fd_pr__res_high_po w=1.41 l=14
 xrdegp2 degp vss vss sky130_fd_pr__res_high_po w=1.41 l=14
-xmloadn d1n cmfb degn vss sky130_fd_pr__nfet_01v8 w=2.75 l=1.5 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 mult=6 m=6 $ three units of two fingers, 1.5 um keeps the cmfb pole above the common-mode crossover
+xmloadn d1n cmfb degn vss sky130_fd_pr__nfet_01v8_lvt w=5.5 l=1.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 mult=6 m=6 $ three units of two 5.5 um fingers, 1.5 um keeps the cmfb pole above the common-mode crossover
 xrdegn0 degn vss vss sky130_fd_pr__res_high_po w=1.41 l=14 $ unit, 3.4 kOhm; 0.2 V leaves the error amplifier range at ff_lowv_hot
 xrdegn1 degn vss vss sky130_fd_pr__res_high_po w=1.41 l=14
 xrdegn2 degn vss vss sky130_fd_pr__res_high_po w=1.41 l=14
@@ -115,19 +118,21 @@ xrdegn2 degn vss vss sky130_fd_pr__res_high_po w=1.41 l=14
 * With every output at VDD the pair and the loads are off, and these lift the stage-1 outputs so
 * that the output devices turn on. They draw from the tail, so the loads still carry exactly the
 * tail current and the output common mode keeps no bleed error.
-xmbleedp d1p ib tail tail sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2 $ two 1 um fingers, opens when the pair is off
-xmbleedn d1n ib tail tail sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2 $ two 1 um fingers, opens when the pair is off
+xmbleedp d1p ib tail vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2 $ two 1 um fingers, opens when the pair is off
+xmbleedn d1n ib tail vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2 $ two 1 um fingers, opens when the pair is off
 
 * output stage
-xmoutp outp d1p vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=10 m=10 $ ten fingers, gm about 8 mS at 500 uA, 0.25 um for gain into 3 kOhm
-xmoutn outn d1n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=10 m=10 $ ten fingers, gm about 8 mS at 500 uA, 0.25 um for gain into 3 kOhm
+xmoutp outp d1p vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=10 m=10 $ ten fingers, gm about 8 mS at 500 uA, 0.25 um for gain into 3 kOhm, low Vt for the stage-1 headroom
+xmoutn outn d1n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=10 m=10 $ ten fingers, gm about 8 mS at 500 uA, 0.25 um for gain into 3 kOhm, low Vt for the stage-1 headroom
 xmsrcp outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=50 m=50 $ 50 fingers, 500 uA
 xmsrcn outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=50 m=50 $ 50 fingers, 500 uA
 
 * Miller compensation, trimmed with Cf
-xccp d1p zp b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd vss miller_cap
+* The arrays' bit switches sit on the stage-1 side, which barely moves, and the top plates
+* on the output side; switches on zp open near the top of the output swing.
+xccp zp d1p b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd vss miller_cap
 xrzp zp outp vss sky130_fd_pr__res_high_po w=1.41 l=2.26 $ 800 Ohm, left half plane zero near the loaded crossover
-xccn d1n zn b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd vss miller_cap
+xccn zn d1n b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd vss miller_cap
 xrzn zn outn vss sky130_fd_pr__res_high_po w=1.41 l=2.26 $ 800 Ohm
 
 * common-mode sense
@@ -140,18 +145,21 @@ xccmp outp avg sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.3 pF
 xccmn outn avg sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.3 pF
 
 * common-mode error amplifier
-* Degenerated between two tails, with its well on the centre tap. Its tails follow the main
-* tail's bias, and 4.12 rather than 4 units centres the output common mode over the corners.
+* Two tails with a light degeneration between them. The loop's correction of a current error
+* between the tails and the loads is its gain, so the degeneration is small and the crossover is
+* set by the CMFB capacitors. Low-Vt devices with their well on vdd keep both the tails and the
+* pair in saturation from ss at -40 C to ff at 85 C. The tails follow the main tail's bias, and
+* 4.12 rather than 4 units centres the output common mode over the corners.
 xmcmtaila cmsa pb vdd vdd sky130_fd_pr__pfet_01v8 w=10.3 l=0.5 ad=2.987 as=2.987 pd=21.18 ps=21.18 mult=4 m=4 $ four fingers, 4.12 tail units
 xmcmtailb cmsb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10.3 l=0.5 ad=2.987 as=2.987 pd=21.18 ps=21.18 mult=4 m=4 $ four fingers, 4.12 tail units
-xrcma cmsa cmsc vss sky130_fd_pr__res_high_po w=1.41 l=52.98 $ 12.5 kOhm a half, sets the common-mode crossover
-xrcmb cmsb cmsc vss sky130_fd_pr__res_high_po w=1.41 l=52.98 $ 12.5 kOhm a half
-xmcma cmfb avg cmsa cmsc sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=8 m=8 $ 80/0.15 in eight fingers, weak inversion, Vsg low enough for its tail at -40 C
-xmcmb cmdum vcm cmsb cmsc sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=8 m=8 $ 80/0.15 in eight fingers, weak inversion, Vsg low enough for its tail at -40 C
+xrcma cmsa cmsc vss sky130_fd_pr__res_high_po w=1.41 l=1 $ about 0.3 kOhm a half
+xrcmb cmsb cmsc vss sky130_fd_pr__res_high_po w=1.41 l=1
+xmcma cmfb avg cmsa vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=4 m=4 $ 40/0.5 in four fingers, near weak inversion
+xmcmb cmdum vcm cmsb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=4 m=4 $ 40/0.5 in four fingers, near weak inversion
 
 * cmfb diode, one load unit
-xmcmdiode cmfb cmfb degd vss sky130_fd_pr__nfet_01v8 w=2.75 l=1.5 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 mult=2 m=2 $ one load unit, two fingers
-xmcmdummy cmdum cmdum degu vss sky130_fd_pr__nfet_01v8 w=2.75 l=1.5 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 mult=2 m=2 $ balances the error amplifier
+xmcmdiode cmfb cmfb degd vss sky130_fd_pr__nfet_01v8_lvt w=5.5 l=1.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 mult=2 m=2 $ one load unit, two 5.5 um fingers
+xmcmdummy cmdum cmdum degu vss sky130_fd_pr__nfet_01v8_lvt w=5.5 l=1.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 mult=2 m=2 $ balances the error amplifier
 xrdegd degd vss vss sky130_fd_pr__res_high_po w=1.41 l=14 $ one load unit
 xrdegu degu vss vss sky130_fd_pr__res_high_po w=1.41 l=14 $ one load unit
 
