@@ -14,20 +14,20 @@ MIRROR = (4, 2)              # xmnb; xmnm0 and xmnm1 are two of it
 TAIL = (240, 0.5)            # xmtail0 to 3
 CM_TAIL = (41.2, 0.5)        # xmcmtaila, xmcmtailb
 OUTPUT_SOURCE = (500, 0.5)   # xmsrc[pn]0 to 9
-PAIR = (600, 0.15)           # xmin[pn]0 to 5
+PAIR = (240, 0.5)            # xmin[pn], low Vt
 BLEED = (2, 0.5)             # xmbleed[pn]
 CASCODE = (200, 0.5)         # xmcas[pn]
-LOAD = (5.5, 1.5)            # one of xmload[pn]0 to 2, xmcmdiode, xmcmdummy
+LOAD = (11, 1.5)             # one unit of xmload[pn], xmcmdiode, xmcmdummy, low Vt
 LOAD_UNITS = 3
 PB_RISER = -60.5             # x of the pb riser, clear of the ib riser at -58 and nb at -63
 LOAD_SLOT = 9.45             # row pitch of a load unit less 1 um, for the risers above it
-OUTPUT = (100, 0.25)         # xmout[pn]
-CM_PAIR = (80, 0.15)         # xmcma, xmcmb
+OUTPUT = (100, 0.25)         # xmout[pn], low Vt
+CM_PAIR = (40, 0.5)          # xmcma, xmcmb, low Vt
 RW_LENGTH = 46.04            # xrw
 RDEG_LENGTH, RDEG_COUNT = 14.0, 3   # xrdeg[pn]0 to 2; xrdegd, xrdegu are one each
 RZ_LENGTH = 2.26             # xrz[pn]
 RAVG_LENGTH = 433            # xravg[pn]
-RCM_LENGTH = 52.98           # xrcma, xrcmb
+RCM_LENGTH = 1.0             # xrcma, xrcmb
 CCM = 12.1                   # xccm[pn]
 MILLER_FIXED = 19.22         # miller_cap xf1, xf2
 MILLER_FIXED_COUNT = 2
@@ -41,7 +41,7 @@ SWITCH_L = 0.15
 # Drawing choices
 FINGER = 10.0
 RAVG_SEGMENTS = 10
-RCM_SEGMENTS = 4
+RCM_SEGMENTS = 1
 RW_SEGMENTS = 2
 LOAD_ORDER = "pnndpupn"      # loads of d1p and d1n, the cmfb diode and its dummy, left to right
 if LOAD_ORDER.count("p") != LOAD_UNITS or LOAD_ORDER.count("n") != LOAD_UNITS:
@@ -72,6 +72,7 @@ LAYERS = {
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
+    "lvtn": (125, 44),
 }
 
 GRID = 0.005
@@ -95,6 +96,7 @@ DUMMY_CONTACT = -0.45    # lower edge of the dummy gate licon, 0.235 below a p+ 
 TAP = 0.41               # tap strip height, licon 0.17 with 0.12 on each side
 IMPLANT = 0.125
 NWELL = 0.18
+LVTN = 0.18             # lvtn past the diffusion, the gate enclosure
 
 # res_high_po, w = 1.41
 RES_WIDTH = 1.41
@@ -173,7 +175,7 @@ def ntap(cell, x, y, length):
 
 # Transistors
 
-def fet(cell, kind, w, l, fingers, x=0.0, y=0.0, gate="g", drain="d", source="s", body=None, dummy=None, roles=False, tie=True):
+def fet(cell, kind, w, l, fingers, x=0.0, y=0.0, gate="g", drain="d", source="s", body=None, dummy=None, roles=False, tie=True, lvt=False):
     """Finger array with shared diffusion, lower left corner of the diffusion at (x, y).
 
     Returns {net: [(layer, DBox), ...]}: gate on a met1 bar above the array, source on a met1 bar
@@ -207,6 +209,8 @@ def fet(cell, kind, w, l, fingers, x=0.0, y=0.0, gate="g", drain="d", source="s"
     box(cell, "diff", x, y, x + length, y + w)
     implant = "nsdm" if kind == "nfet" else "psdm"
     box(cell, implant, x - IMPLANT, y - IMPLANT, x + length + IMPLANT, y + w + IMPLANT)
+    if lvt:
+        box(cell, "lvtn", x - LVTN, y - LVTN, x + length + LVTN, y + w + LVTN)
 
     # contact columns
     licons = count(w - 0.12, 0.17, 0.17)
@@ -513,7 +517,7 @@ def miller(layout):
     box(cell, "nwell", first_x - 0.585 - NWELL, yp - NWELL, last_x + 0.145 + 0.13 + NWELL, well_tap + TAP + NWELL)
     riser(cell, "vdd", MILLER_EDGE - 0.25, [(well_tap + 0.205, "met1"), (MILLER_TRUNKS["vdd"], "met4")])
 
-    trunk(cell, "x", MILLER_TRUNKS["x"], 1.0, last_x + 1.0)
+    trunk(cell, "x", MILLER_TRUNKS["x"], 1.0, last_x + 1.9)
     trunk(cell, "out", MILLER_TRUNKS["out"], -2.0, last_x + 1.0)
     return cell, tabs
 
@@ -596,7 +600,7 @@ def main(path="build/layout/opamp.gds"):
     for side, trans in sides.items():
         top.insert(db.DCellInstArray(cell.cell_index(), trans))
     bit_reach = -(MILLER_X + tabs[4][0] - 2.0)
-    miller_out = -(MILLER_X + tabs[3][0] + 1.0)  # on the bit 3 riser, so the vias coincide
+    miller_d1 = -(MILLER_X + tabs[0][0] + 1.9)  # beyond the bit 0 switches, where the x trunk ends
     for bit in range(5):
         for name in (f"b{bit}", f"b{bit}b"):
             trunk(top, name, MILLER_TRUNKS[name], -bit_reach, bit_reach)
@@ -632,7 +636,7 @@ def main(path="build/layout/opamp.gds"):
 
         width_cm = RCM_SEGMENTS * (RES_WIDTH + RES_SPACE) - RES_SPACE
         cm = resistor(top, RCM_LENGTH / RCM_SEGMENTS, RCM_SEGMENTS, x_of(-29.24, width_cm), Y_R)
-        outer, inner_head = (cm["a"], cm["b"]) if sign < 0 else (cm["b"], cm["a"])
+        outer, inner_head = cm["a"], cm["b"]
         riser(top, "cmsc", outer.center().x, [head_stop(outer), (TRACKS["cmsc_r"], "met4")])
         riser(top, f"cms{'a' if sign < 0 else 'b'}", inner_head.center().x, [head_stop(inner_head), (TRACKS[f"cms{'a' if sign < 0 else 'b'}"], "met4")])
 
@@ -655,12 +659,11 @@ def main(path="build/layout/opamp.gds"):
 
         rz = resistor(top, RZ_LENGTH, 1, x_of(-52.93, one), Y_R)
         riser(top, f"out{side}", rz["b"].center().x, [head_stop(rz["b"]), (TRACKS[f"out{side}"], "met4")])
-        miller_zp = MILLER_TRUNKS["x"]
-        riser(top, f"z{side}", rz["a"].center().x, [head_stop(rz["a"]), (miller_zp, "met4")])
+        riser(top, f"z{side}", rz["a"].center().x, [head_stop(rz["a"]), (MILLER_TRUNKS["out"], "met4")])
 
         # supply and Miller risers
         riser(top, "vss", sign * 50.5, [(MILLER_TRUNKS["vss"], "met4"), (y_ground, "met1"), (Y_N - 1.8 + 0.205, "met1")])
-        riser(top, f"d1{side}", sign * miller_out, [(MILLER_TRUNKS["out"], "met4"), (TRACKS[f"d1{side}"], "met4")])
+        riser(top, f"d1{side}", sign * miller_d1, [(MILLER_TRUNKS["x"], "met4"), (TRACKS[f"d1{side}"], "met4")])
     trunk(top, "cmsc", TRACKS["cmsc_r"], -28.535, 28.535)
 
     # nfet row: output devices outside, loads interleaved between them
@@ -670,7 +673,7 @@ def main(path="build/layout/opamp.gds"):
     length = span(OUTPUT[1], fingers)
     for sign, side in ((-1, "p"), (1, "n")):
         x = -42.3 - length if sign < 0 else 42.3
-        out = fet(top, "nfet", w, OUTPUT[1], fingers, x, Y_N, gate=f"d1{side}", drain=f"out{side}", source="vss", dummy="vss", roles=True)
+        out = fet(top, "nfet", w, OUTPUT[1], fingers, x, Y_N, gate=f"d1{side}", drain=f"out{side}", source="vss", dummy="vss", roles=True, lvt=True)
         source = out["source"][1]
         box(top, "met1", source.left, Y_N - 1.8 + 0.1, source.right, source.bottom + 0.05)
         riser(top, f"d1{side}", sign * 47.4, [at(out["gate"]), (TRACKS[f"d1{side}"], "met4")])
@@ -700,12 +703,12 @@ def main(path="build/layout/opamp.gds"):
         "d": ("cmfb", "cmfb", "degd"), "u": ("cmdum", "cmdum", "degu"),
     }
     gates = {"cmfb": [], "cmdum": []}
-    drains = {"d1p": [-47.4, -miller_out], "d1n": [47.4, miller_out]}
+    drains = {"d1p": [-47.4, -miller_d1], "d1n": [47.4, miller_d1]}
     sources = {"degp": [-38.4], "degn": [38.4], "degd": [-31.945], "degu": [31.945]}
     for k, kind in enumerate(LOAD_ORDER):
         gate, drain, source = load_nets[kind]
         x = -41.3 + 10.45 * k
-        unit = fet(top, "nfet", w, LOAD[1], fingers, x + inset, Y_N, gate=gate, drain=drain, source=source, dummy=source, roles=True)
+        unit = fet(top, "nfet", w, LOAD[1], fingers, x + inset, Y_N, gate=gate, drain=drain, source=source, dummy=source, roles=True, lvt=True)
         left = k < len(LOAD_ORDER) // 2
         x_source = x + (0.4 if left else length - 0.4)
         x_gate = x + (6.8 if left else length - 6.8)
@@ -734,17 +737,17 @@ def main(path="build/layout/opamp.gds"):
         riser(top, "vss", sign * 11.5, [at(cas["gate"]), (Y_N - 1.8 + 0.205, "met1")])
         drains[f"d1{side}"].append(sign * 18.0)
 
-    # common-mode error amplifier, A B B A in one well on cmsc
+    # common-mode error amplifier, A B B A in one well on vdd
     w, fingers = split(CM_PAIR[0] / 2)
     length = span(CM_PAIR[1], fingers)
-    # cells on a 4.25 um pitch, which keeps the well 1.27 um from the cascodes' wells
-    edge = 6.375 + length / 2
-    cm_cells = [(-6.375 - length / 2, "a"), (-2.125 - length / 2, "b"), (2.125 - length / 2, "b"), (6.375 - length / 2, "a")]
+    # The outer cells sit at 6.1 um, which keeps the well 1.27 um from the cascodes' wells.
+    edge = 6.1 + length / 2
+    cm_cells = [(-6.1 - length / 2, "a"), (-2.125 - length / 2, "b"), (2.125 - length / 2, "b"), (6.1 - length / 2, "a")]
     for x, which in cm_cells:
         gate, drain, source = ("avg", "cmfb", "cmsa") if which == "a" else ("vcm", "cmdum", "cmsb")
         half_pair = x + length / 2
-        device = fet(top, "pfet", w, CM_PAIR[1], fingers, x, Y_C, gate=gate, drain=drain, source=source, body="cmsc", dummy=source, roles=True)
-        x_source = {"a": -4.25 if x < 0 else 4.25, "b": 0.0}[which]
+        device = fet(top, "pfet", w, CM_PAIR[1], fingers, x, Y_C, gate=gate, drain=drain, source=source, body="vdd", dummy=source, roles=True, lvt=True)
+        x_source = {"a": -4.35 if x < 0 else 4.35, "b": 0.0}[which]
         extend(top, device["source"], x_source)
         riser(top, source, x_source, [at(device["source"]), (TRACKS[source], "met4")])
         riser(top, drain, half_pair, [at(device["drain"]), (TRACKS[drain], "met4")])
@@ -753,14 +756,17 @@ def main(path="build/layout/opamp.gds"):
         well_tap = device["body"]
     y_tap = well_tap[1].center().y
     box(top, "met1", -edge, well_tap[1].bottom, edge, well_tap[1].top)
+
+    # The cells stand closer than the implant spacing, so one implant covers them all.
+    tap_y = Y_C + w + STRAP_GAP + 0.08 + 0.5
+    box(top, "lvtn", -edge - LVTN, Y_C - LVTN, edge + LVTN, Y_C + w + LVTN)
+    box(top, "psdm", -edge - IMPLANT, Y_C - IMPLANT, edge + IMPLANT, Y_C + w + IMPLANT)
+    box(top, "nsdm", -edge - IMPLANT, tap_y - IMPLANT, edge + IMPLANT, tap_y + TAP + IMPLANT)
     box(top, "nwell", -edge - NWELL, Y_C - NWELL, edge + NWELL, well_tap[1].top + 0.12 + NWELL)
-    riser(top, "cmsc", 0.0, [(y_tap, "met1"), (TRACKS["cmsc"], "met4")])
-    riser(top, "cmsc", 8.3, [(TRACKS["cmsc_r"], "met4"), (TRACKS["cmsc"], "met4")])
     riser(top, "avg", -8.3, [(TRACKS["avg"], "met4"), (TRACKS["avg_c"], "met4")])
-    trunk(top, "avg", TRACKS["avg_c"], -8.3, 6.375)
+    trunk(top, "avg", TRACKS["avg_c"], -8.3, 6.1)
     trunk(top, "vcm", TRACKS["vcm"], -2.125, 2.125)
     label(top, "vcm", 0, TRACKS["vcm"], "met4")
-    trunk(top, "cmsc", TRACKS["cmsc"], 0.0, 8.3)
 
     for net in ("cmfb", "cmdum"):
         ends = gates[net] + drains.get(net, [])
@@ -770,16 +776,29 @@ def main(path="build/layout/opamp.gds"):
         trunk(top, net, TRACKS[net], min(drains[net]), max(drains[net]))
     label(top, "d1p", -30, TRACKS["d1p"], "met4")
     label(top, "d1n", 30, TRACKS["d1n"], "met4")
-    trunk(top, "cmsa", TRACKS["cmsa"], -22.505, 4.25)
-    trunk(top, "cmsb", TRACKS["cmsb"], 0.0, 22.505)
+    trunk(top, "cmsa", TRACKS["cmsa"], -28.535, 4.35)
+    trunk(top, "cmsb", TRACKS["cmsb"], 0.0, 28.535)
 
-    # input pair, A B B A in one well on the tail, bleeds at the ends
+    # input pair, A B B A in one well on vdd, bleeds at the ends
     w, fingers = split(PAIR[0] / 2)
     length = span(PAIR[1], fingers)
-    pair_cells = [(-30.24, "p", -26.0, -20.0, -28.5, True), (-14.87, "n", -12.0, -11.0, -3.0, False),
-                  (0.5, "n", 12.0, 10.5, 3.0, True), (15.87, "p", 26.0, 24.0, 28.5, False)]
+    cascode_length = span(CASCODE[1], split(CASCODE[0])[1])
+
+    def column(x, j, l=PAIR[1]):
+        return x + j * (l + SD) + SD / 2
+
+    # Each drain riser to a cascode sits on that cascode's source column, and each source riser on
+    # a source column of its own cell, so that no met1 slot is left beside a via.
+    p_left, n_left = -1.5 - 2 * length, -0.5 - length
+    n_right, p_right = 0.5, 1.5 + length
+    pair_cells = [
+        (p_left, "p", -18.0, column(-9.5 - cascode_length, 9, CASCODE[1]), column(p_left, 3), True),
+        (n_left, "n", -9.0, column(n_left, 6), column(n_left, 11), False),
+        (n_right, "n", 9.0, column(9.5, 1, CASCODE[1]), column(n_right, 3), True),
+        (p_right, "p", 18.0, -column(-9.5 - cascode_length, 9, CASCODE[1]), column(p_right, fingers - 1), False),
+    ]
     for x, side, x_gate, x_drain, x_source, to_cascode in pair_cells:
-        device = fet(top, "pfet", w, PAIR[1], fingers, x, Y_P, gate=f"in{side}", drain=f"c1{side}", source="tail", body="tail", dummy="tail", roles=True, tie=False)
+        device = fet(top, "pfet", w, PAIR[1], fingers, x, Y_P, gate=f"in{side}", drain=f"c1{side}", source="tail", body="vdd", dummy="tail", roles=True, tie=False, lvt=True)
         riser(top, f"in{side}", x_gate, [at(device["gate"]), (TRACKS[f"in{side}"], "met4")])
         riser(top, "tail", x_source, [at(device["source"]), (TRACKS["tail"], "met4")])
         stops = [at(device["drain"]), (TRACKS[f"c1{side}"], "met4")]
@@ -787,26 +806,30 @@ def main(path="build/layout/opamp.gds"):
             stops += [at(cascodes[side]["body"]), at(cascodes[side]["source"])]
         riser(top, f"c1{side}", x_drain, stops)
         body = device["body"]
+    c1_ends = {side: [cell[3] for cell in pair_cells if cell[1] == side] for side in "pn"}
     w, fingers = split(BLEED[0], BLEED[0] / 2)
     length = span(BLEED[1], fingers)
+    # The d1 riser of each bleed comes down on the outer load unit's drain riser.
+    x_bleed = 34.68
+    x_d1 = 41.3 - LOAD_SLOT / 2
     for sign, side in ((-1, "p"), (1, "n")):
-        x = -31.24 - length if sign < 0 else 31.24
-        bleed = fet(top, "pfet", w, BLEED[1], fingers, x, Y_P + FINGER - w, gate="ib", drain=f"d1{side}", source="tail", body="tail", dummy="tail", roles=True, tie=False)
-        riser(top, "ib", sign * 33.0, [at(bleed["gate"]), (TRACKS["ib"], "met4")])
-        riser(top, f"d1{side}", sign * 32.965, [at(bleed["drain"]), (TRACKS[f"d1{side}"], "met4")])
-        riser(top, "tail", sign * 34.545, [at(bleed["source"]), (TRACKS["tail"], "met4")])
-    pair_edge = 31.24 + length
+        x = -x_bleed - length if sign < 0 else x_bleed
+        bleed = fet(top, "pfet", w, BLEED[1], fingers, x, Y_P + FINGER - w, gate="ib", drain=f"d1{side}", source="tail", body="vdd", dummy="tail", roles=True, tie=False)
+        riser(top, "ib", sign * (x_bleed + 1.76), [at(bleed["gate"]), (TRACKS["ib"], "met4")])
+        riser(top, f"d1{side}", sign * x_d1, [at(bleed["drain"]), (TRACKS[f"d1{side}"], "met4")])
+        riser(top, "tail", sign * (x_bleed + 3.305), [at(bleed["source"]), (TRACKS["tail"], "met4")])
+    pair_edge = x_bleed + length
+    pair_body = body[1]
     box(top, "met1", -pair_edge, body[1].bottom, pair_edge, body[1].top)
     box(top, "nwell", -pair_edge - NWELL, Y_P - NWELL, pair_edge + NWELL, body[1].top + 0.12 + NWELL)
-    riser(top, "tail", 0.0, [at(body), (TRACKS["tail"], "met4")])
-    trunk(top, "tail", TRACKS["tail"], -34.545, 34.545)
+    trunk(top, "tail", TRACKS["tail"], -(x_bleed + 3.305), x_bleed + 3.305)
     label(top, "tail", 0, TRACKS["tail"], "met4")
-    trunk(top, "inp", TRACKS["inp"], -26.0, 26.0)
-    trunk(top, "inn", TRACKS["inn"], -12.0, 12.0)
+    trunk(top, "inp", TRACKS["inp"], -18.0, 18.0)
+    trunk(top, "inn", TRACKS["inn"], -9.0, 9.0)
     label(top, "inp", 0, TRACKS["inp"], "met4")
     label(top, "inn", 0, TRACKS["inn"], "met4")
-    trunk(top, "c1p", TRACKS["c1p"], -20.0, 24.0)
-    trunk(top, "c1n", TRACKS["c1n"], -11.0, 10.5)
+    for side in "pn":
+        trunk(top, f"c1{side}", TRACKS[f"c1{side}"], min(c1_ends[side]), max(c1_ends[side]))
     trunk(top, "ib", TRACKS["ib"], -58.0, 58.0)
 
     # current sources on vdd: pb diode in the middle, then the common-mode tails and the tail on pb,
@@ -868,6 +891,7 @@ def main(path="build/layout/opamp.gds"):
     for column in (x, x + length - 0.3):
         box(top, "met1", column, rail.top - 0.1, column + 0.3, diode["source"][1].top)
     riser(top, "pb", 1.0, [(gate_y, "met1"), (TRACKS["pb"], "met4")])
+    riser(top, "vdd", 0.0, [(y_tap, "met1"), (pair_body.center().y, "met1"), (rail_y, "met1")])
     trunk(top, "pb", TRACKS["pb"], PB_RISER, 1.0)
     trunk(top, "nb", TRACKS["nb"], -74.0, 74.0)
     trunk(top, "ws", TRACKS["ws"], -71.0, 71.0)

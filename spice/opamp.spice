@@ -93,8 +93,8 @@ xmtail tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58
 * Low-Vt devices leave the tail 100 mV of headroom at 1.71 V and -40 C with the input 50 mV
 * above vcm. The well sits on vdd, so the body effect lifts the tail at fast_hot, where the
 * low-Vt pair would otherwise squeeze its own drain-source voltage under the cascodes.
-xminp c1p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=36 m=36 $ 360/0.5 per side in 36 fingers, weak inversion
-xminn c1n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=36 m=36 $ 360/0.5 per side in 36 fingers, weak inversion
+xminp c1p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=24 m=24 $ 240/0.5 per side in 24 fingers, weak inversion
+xminn c1n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=24 m=24 $ 240/0.5 per side in 24 fingers, weak inversion
 
 * pair cascodes
 * The gates sit at vss. Each sits in its own well on its source, and its width keeps |Vgs| low,
