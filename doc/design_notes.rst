@@ -117,17 +117,53 @@ Common-mode error at the cold corners
 
 Common-mode error under mismatch
    One 30-sample ``startup`` run at tt on the extracted opamp (commit
-   b500044) reads 21.2 to 108.7 mV with a sigma of 20.7 mV, against the
-   locked 50 mV that the corners meet without mismatch. The opamp alone in
-   the ``opamp`` bench's loop gives a sigma of 31 mV over 16 seeds. With the
-   kit's mismatch scaled away from one group of devices at a time (by their
-   ``mult``), the error-amplifier tail on the ``cmfb`` side brings it to
-   16 mV and all the tail mirrors together to 10 mV, while the input pairs and
-   the loads hardly matter. Each tail current error reaches the output through
-   the 12.5 kOhm degeneration of the error amplifier. Halving that
-   degeneration brings the sigma to 17.4 mV on the same seeds, but it raises
-   the common-mode crossover, and larger tails need the top row redrawn, so
-   neither is in the design yet (open item).
+   b500044) read 21.2 to 108.7 mV with a sigma of 20.7 mV, against the
+   locked 50 mV that the corners meet without mismatch. With the kit's
+   mismatch scaled away from one group of devices at a time (by their
+   ``mult``), the error-amplifier tail on the ``cmfb`` side brought the
+   opamp's own sigma from 31 to 16 mV and all the tail mirrors together to
+   10 mV. Each current error between the tails and the loads has to be
+   taken up by the error amplifier, whose transconductance sat behind a
+   12.5 kOhm degeneration a half. The ``opamp`` bench now injects 1 uA into
+   both stage-1 outputs and prints the output shift: -13.46, -9.48, -13.78
+   and -6.57 mV/uA at tt, slow_cold, fast_hot and ss_cold_low (commit
+   2c4240e, schematic).
+
+   The degeneration is now about 0.3 kOhm a half, and the common-mode
+   crossover is left to the CMFB capacitors and the Miller arrays. The
+   error-amplifier pair is low-Vt, 40/0.5 um with its well on vdd, the loads
+   and the CMFB diode are low-Vt with 5.5 um fingers, and the bench reads
+   -1.88, -1.94, -1.93 and -1.60 mV/uA, 7.2, 4.9, 7.1 and 4.1 times less
+   (commit 2d1941e, schematic), with common-mode margins of 70.7 degrees or
+   more in the bench's loop. Over 30 samples of the new ``cm_mismatch``
+   bench on the schematic the worst opamp reads 15.9 mV at tt and 15.2 mV at
+   ss_cold_low, with a sigma of 4.1 to 4.7 mV per opamp. The figures on the
+   extracted opamp are in the README.
+
+Tail headroom at the cold corners
+   With the input common mode 50 mV above vcm the ``opamp`` bench's least
+   tail margin (Vsd - Vdsat of the main tail and both error-amplifier tails)
+   was -101 mV at slow_cold and -111 mV at ss_cold_low (commit 2c4240e): the
+   standard-Vt pair needs about 0.89 V of Vsg at 1.71 V and -40 C, and the
+   tail left saturation. A low-Vt pair gives the tails 155 and 133 mV
+   (commit 2d1941e).
+
+   The first low-Vt pair had its well on the tail, as before, and lost the
+   other end. At fast_hot its Vsg fell to 0.29 V, so the tail sat at 1.02 V
+   while the cascodes' Vsg kept their sources at 0.84 V, and the pair was
+   left 37 mV above saturation. With low-Vt output devices and loads of
+   2.75 um fingers the loads were 56 mV above saturation too, and the DC
+   gain at fast_hot fell to 54.7 dB against the 60 dB budget. The pair's
+   well is now on vdd, so the body effect lifts the tail by about 0.14 V at
+   fast_hot and by less at the cold corners, and the loads have 5.5 um
+   fingers. The DC gain reads 72.0, 75.3, 65.5 and 74.8 dB at the four
+   corners (3 kOhm loads).
+
+Error amplifier of short low-Vt devices
+   A 40/0.35 um low-Vt error-amplifier pair would have fitted the old cell
+   pitch at 80 um, but its threshold at fast_hot is only 0.12 V. The pair
+   went into triode with 0.11 V across it, and the output common mode sat
+   31 mV high there. At 0.5 um with its well on vdd it keeps 0.35 V.
 
 Opamp, earlier entries
 ----------------------
