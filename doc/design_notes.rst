@@ -271,6 +271,30 @@ Loop-gain probe files
 Benches and measurements
 ------------------------
 
+Loop-gain run time
+   ``loopgain`` at slow_cold was the longest single run of CI, four decks of
+   16 AC sweeps one after another (7 min 23 s and 445 s of CPU here, commit
+   2c4240e). The sweep points cost little. Every AC analysis solved its
+   operating point from scratch, and at slow_cold that takes about 9 s,
+   because dynamic and true gmin stepping both fail before source stepping
+   converges. We now solve each mode and code once in an operating-point
+   deck and write it as a ``.nodeset`` for one probe deck a position, which
+   then converges without stepping. The 20 decks run side by side, each in
+   its own folder. Each probe deck writes its own operating point first,
+   and the bench refuses it if any node is more than 1 mV from its case's
+   (the decks agreed within 10 uV). The same run now takes 42 to 60 s and
+   about 210 s of CPU, and every margin agrees with the old run's within
+   0.03 degrees.
+
+   The sweeps were narrowed after a full sweep at every corner and crossing.
+   The differential loops cross at 65 to 165 MHz and the common-mode loops
+   at 3 to 23 MHz, so we sweep 1 MHz to 1 GHz and 300 kHz to 300 MHz at 40
+   points a decade. The differential sweep keeps the dips that the
+   polyphase poles cut into the loop gain at 1 to 5 MHz, down to 17 dB, so
+   that a dip through 0 dB would count as a crossing (a shallower one, 27 dB
+   or more, sits at 0.9 MHz at code 31). The reader refuses a loop gain that
+   is not above 0 dB at the start of its sweep and below it at the end.
+
 Loop-gain formula
    The first ``loopgain`` run read 67 degrees at some positions and found no
    crossing at others. The current return ratio had been taken as the

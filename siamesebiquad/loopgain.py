@@ -1,8 +1,10 @@
 """Loop gain of every opamp in the macro by Tian probes, differential and common mode."""
 
+import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +16,19 @@ POSITIONS = {"int1i": "xdut.xchi.xint1", "int2i": "xdut.xchi.xint2",
              "int1q": "xdut.xchq.xint1", "int2q": "xdut.xchq.xint2"}
 MODES = {"lp": 0, "pp": 1}
 CODES = (0, 31)
-SWEEP = "dec 40 100k 5g"
+KINDS = ("dm", "cm")
+POINTS_PER_DECADE = 40
+# Sweeps in Hz around the crossovers, which lie at 65 to 165 MHz differential and 3 to 23 MHz
+# common mode over the locked corners and the crossings. A crossover at or past an end is refused.
+# The differential sweep also keeps the dips that the filter's poles cut into the loop gain at
+# 1 to 5 MHz in polyphase mode (17 dB at the lowest), so a dip through 0 dB counts as a crossing.
+SWEEPS = {"dm": (1e6, 1e9), "cm": (300e3, 300e6)}
+# decks at once, one ngspice thread each
+JOBS = min(8, os.cpu_count() or 1)
+# A converged operating point repeats within ngspice's reltol (1e-3) of a 1 V node, and wrnodev
+# rounds to six digits; another solution of the loops moves nodes by far more.
+OP_TOLERANCE_V = 1e-3
+NODE_LINE = re.compile(r"\.ic\s+v\((\S+?)\)\s*=\s*(\S+)", re.I)
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
           "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", re.I)
@@ -172,13 +186,12 @@ def probe_levels():
     return integrator
 
 
-def deck_text(header, netlist, mode, code, positions=POSITIONS, includes=(), tag=""):
-    cells = "".join(f".include {name}\n" for name in includes)
-    return f"""* loop gain probes, mode {mode}, code {code}
-.include {header}
+def circuit_text(header, netlist, probes, mode, code, includes=()):
+    cells = "".join(f".include {include}\n" for include in includes)
+    return f""".include {header}
 .include {netlist}
-{cells}.include opamp_probe.spice
-.include levels_probe.spice
+{cells}.include {probes / 'opamp_probe.spice'}
+.include {probes / 'levels_probe.spice'}
 .include spice/channel.spice
 .include spice/siamesebiquad.spice
 .param mode={MODES[mode]} code={code}
@@ -188,57 +201,89 @@ vip inip_s cm 0
 vin inin_s cm 0
 vqp inqp_s cm 0
 vqn inqn_s cm 0
-.control
-set wr_singlescale
-set wr_vecnames
-{control_text(positions, tag)}
+"""
+
+
+def op_deck_text(circuit, mode, code):
+    return f"""* loop gain probes, operating point, mode {mode}, code {code}
+{circuit}.control
+op
+wrnodev op.ic
 .endc
 .end
 """
 
 
-def control_text(positions=POSITIONS, tag=""):
-    """Each probe run switches the injections with alter, so the netlist is parsed once.
+def deck_text(circuit, nodeset, mode, code, name, path):
+    return f"""* loop gain probes, mode {mode}, code {code}, {name}
+{circuit}.include {nodeset}
+.control
+set wr_singlescale
+set wr_vecnames
+op
+wrnodev op_check.ic
+{control_text(path, f"{mode}_c{code}_{name}")}
+.endc
+.end
+"""
 
-    The probe files start with tag, so that every case keeps its own files for the plots.
-    """
-    # Only the probe vectors are kept, because every node of four AC runs a position costs gigabytes.
-    saved = []
-    for path in positions.values():
-        saved += [f"{path}.ap", f"{path}.an", f"{path}.xamp.cmfb_load", f"v.{path}.vprobep#branch",
-                  f"v.{path}.vproben#branch", f"v.{path}.xamp.vprobec#branch"]
+
+def sweep_text(kind):
+    start, stop = SWEEPS[kind]
+    return f"dec {POINTS_PER_DECADE} {start:g} {stop:g}"
+
+
+def control_text(path, tag):
+    """The four probe runs of one position, switched by alter, so the netlist is parsed once."""
+    # only the probe vectors are kept, because every node of four AC runs costs gigabytes
+    saved = [f"{path}.ap", f"{path}.an", f"{path}.xamp.cmfb_load", f"v.{path}.vprobep#branch",
+             f"v.{path}.vproben#branch", f"v.{path}.xamp.vprobec#branch"]
     lines = ["save " + " ".join(saved)]
+    dm = f"v({path}.ap) - v({path}.an)"
+    dm_current = f"(i(v.{path}.vprobep) - i(v.{path}.vproben))/2"
+    runs = (
+        ("dm_v", {f"v.{path}.vprobep": 0.5, f"v.{path}.vproben": 0.5}, f"let vv = {dm} - 1", "vv"),
+        ("dm_i", {f"i.{path}.iprobep": 1, f"i.{path}.iproben": 1}, f"let ii = {dm_current}", "ii"),
+        ("cm_v", {f"v.{path}.xamp.vprobec": 1}, f"let vv = v({path}.xamp.cmfb_load)", "vv"),
+        ("cm_i", {f"i.{path}.xamp.iprobec": 1}, f"let ii = i(v.{path}.xamp.vprobec)", "ii"),
+    )
     sources = []
-    for name, path in positions.items():
-        dm = f"v({path}.ap) - v({path}.an)"
-        dm_current = f"(i(v.{path}.vprobep) - i(v.{path}.vproben))/2"
-        runs = (
-            ("dm_v", {f"v.{path}.vprobep": 0.5, f"v.{path}.vproben": 0.5}, f"let vv = {dm} - 1", "vv"),
-            ("dm_i", {f"i.{path}.iprobep": 1, f"i.{path}.iproben": 1}, f"let ii = {dm_current}", "ii"),
-            ("cm_v", {f"v.{path}.xamp.vprobec": 1}, f"let vv = v({path}.xamp.cmfb_load)", "vv"),
-            ("cm_i", {f"i.{path}.xamp.iprobec": 1}, f"let ii = i(v.{path}.xamp.vprobec)", "ii"),
-        )
-        for suffix, injections, measure, column in runs:
-            for source in sources:
-                lines.append(f"alter @{source}[acmag] = 0")
-            for source, magnitude in injections.items():
-                lines.append(f"alter @{source}[acmag] = {magnitude}")
-            sources = list(injections)
-            lines.append(f"ac {SWEEP}")
-            lines.append(measure)
-            lines.append(f"wrdata {tag}{name}_{suffix} {column}")
+    for suffix, injections, measure, column in runs:
+        for source in sources:
+            lines.append(f"alter @{source}[acmag] = 0")
+        for source, magnitude in injections.items():
+            lines.append(f"alter @{source}[acmag] = {magnitude}")
+        sources = list(injections)
+        lines.append(f"ac {sweep_text(suffix[:2])}")
+        lines.append(measure)
+        lines.append(f"wrdata {tag}_{suffix} {column}")
     return "\n".join(lines)
 
 
-def loop_gain(folder, name, kind):
-    voltage = read_wrdata(folder / f"{name}_{kind}_v", ["vv"], complex_data=True)
-    current = read_wrdata(folder / f"{name}_{kind}_i", ["ii"], complex_data=True)
-    if len(voltage["scale"]) != len(current["scale"]):
-        raise MeasurementError(f"{name} {kind}: the two probe runs have different sweeps")
+def loop_gain(folder, tag, kind):
+    """Loop gain of one probe, read from the position's own folder under the bench's folder."""
+    work = Path(folder) / tag
+    voltage = read_wrdata(work / f"{tag}_{kind}_v", ["vv"], complex_data=True)
+    current = read_wrdata(work / f"{tag}_{kind}_i", ["ii"], complex_data=True)
+    freq = voltage["scale"]
+    if len(freq) != len(current["scale"]) or not np.allclose(freq, current["scale"], rtol=1e-9, atol=0):
+        raise MeasurementError(f"{tag} {kind}: the two probe runs have different sweeps")
+    check_sweep(freq, kind, f"{tag} {kind}")
     vv, ii = voltage["vv"], current["ii"]
     if np.any(vv == 0) or np.any(ii == 0):
-        raise MeasurementError(f"{name} {kind}: the probe saw no signal")
-    return voltage["scale"], tian(vv, ii)
+        raise MeasurementError(f"{tag} {kind}: the probe saw no signal")
+    return freq, tian(vv, ii)
+
+
+def check_sweep(freq, kind, label):
+    """The file must hold the whole sweep of its loop kind, at its full density."""
+    start, stop = SWEEPS[kind]
+    points = POINTS_PER_DECADE * math.log10(stop / start)
+    if len(freq) < points or not math.isclose(freq[0], start, rel_tol=1e-6) \
+            or not math.isclose(freq[-1], stop, rel_tol=1e-6):
+        raise MeasurementError(
+            f"{label}: the sweep holds {len(freq)} points from {freq[0]:.4g} to {freq[-1]:.4g} Hz, "
+            f"not the {sweep_text(kind)} that the bench runs")
 
 
 def tian(vv, ii):
@@ -253,8 +298,29 @@ def tian(vv, ii):
 
 
 def phase_margin(freq, gain):
-    """Phase margin at each fall of |T| through 0 dB, in degrees."""
+    """Phase margin at each fall of |T| through 0 dB, in degrees, and the count of rises.
+
+    The sweep must start above 0 dB and end below it, because a crossover at
+    or past either end could hide the one that sets the margin.
+    """
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if freq.ndim != 1 or freq.shape != gain.shape or len(freq) < 2:
+        raise MeasurementError(f"the sweep holds {freq.size} frequencies and {gain.size} gains, not two or more of each")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(gain))):
+        raise MeasurementError("the sweep holds a value that is not finite")
+    if not np.all(np.diff(freq) > 0):
+        raise MeasurementError("the sweep's frequencies do not rise")
     magnitude = np.abs(gain)
+    if not magnitude[0] > 1:
+        raise MeasurementError(
+            f"|T| is {20 * np.log10(magnitude[0]):.2f} dB at {freq[0]:.4g} Hz, the start of the sweep, "
+            "so a crossover may lie below it")
+    if not magnitude[-1] < 1:
+        raise MeasurementError(
+            f"|T| is {20 * np.log10(magnitude[-1]):.2f} dB at {freq[-1]:.4g} Hz, the end of the sweep, "
+            "so a crossover may lie above it")
+
     phase = np.degrees(np.unwrap(np.angle(gain)))
     margins = []
     for k in range(len(freq) - 1):
@@ -264,28 +330,145 @@ def phase_margin(freq, gain):
             # measured from -180 degrees in [-180, 180), so a loop past -180 reads negative
             margins.append(at % 360 - 180)
     rises = sum(1 for k in range(len(freq) - 1) if magnitude[k] < 1 <= magnitude[k + 1])
-    if not margins:
-        raise MeasurementError("the loop gain never falls through 0 dB in the sweep")
     return margins, rises
 
 
+def read_nodes(path):
+    """Node voltages as ngspice's wrnodev writes them (.ic lines)."""
+    source = Path(path)
+    if not source.is_file():
+        raise MeasurementError(f"operating point file {source} does not exist")
+    voltages = {}
+    for number, line in enumerate(source.read_text(errors="replace").splitlines(), start=1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        match = NODE_LINE.fullmatch(stripped)
+        if not match:
+            raise MeasurementError(f"{source} line {number} is not a node voltage: {stripped!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasurementError(f"{source} line {number} holds a voltage that is not a number: {stripped!r}") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{source} line {number} holds a voltage that is not finite: {stripped!r}")
+        voltages[match.group(1).lower()] = value
+    if not voltages:
+        raise MeasurementError(f"{source} holds no node voltage")
+    return voltages
+
+
+def check_operating_point(found, reference):
+    """A probe deck must sit at the operating point that its case found from scratch."""
+    if set(found) != set(reference):
+        odd = sorted(set(found) ^ set(reference))
+        raise MeasurementError(f"the operating point has other nodes than its case's ({', '.join(odd[:5])})")
+    node = max(reference, key=lambda name: abs(found[name] - reference[name]))
+    if abs(found[node] - reference[node]) > OP_TOLERANCE_V:
+        raise MeasurementError(
+            f"the operating point is {found[node]:.6g} V at {node} against the case's "
+            f"{reference[node]:.6g} V, so the nodeset led to another solution")
+
+
+def run_checked(deck):
+    # A failed operating point becomes a transient one, which leaves the loops in any state.
+    text = run(deck, deck.parent)
+    if re.search(r"transient op", text, re.I):
+        raise SimulationError(f"{deck.name}: the operating point fell back to a transient solution")
+
+
+def solve_operating_point(deck):
+    """One case's operating point from scratch, written as the nodeset of its probe decks."""
+    run_checked(deck)
+    voltages = read_nodes(deck.parent / "op.ic")
+    (deck.parent / "nodeset.spice").write_text(
+        "* operating point of this case from scratch\n"
+        + "".join(f".nodeset v({node}) = {value!r}\n" for node, value in voltages.items()))
+    return voltages
+
+
+def measure_position(deck, reference):
+    run_checked(deck)
+    check_operating_point(read_nodes(deck.parent / "op_check.ic"), reference)
+
+
+def run_decks(operating, probes, jobs=JOBS):
+    """Runs each case's operating point, then its probe decks, jobs at a time.
+
+    operating maps a case to its deck, probes maps a case to {tag: deck}.
+    Every deck that failed is named, and a case whose operating point failed
+    runs no probe deck.
+    """
+    failures = []
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        cases = {pool.submit(solve_operating_point, deck): case for case, deck in operating.items()}
+        measured = {}
+        for future in as_completed(cases):
+            case = cases[future]
+            error = future.exception()
+            if error is not None:
+                failures.append(f"{operating[case].parent.name}: {error}")
+                continue
+            for tag, deck in probes[case].items():
+                measured[tag] = pool.submit(measure_position, deck, future.result())
+        for tag, future in measured.items():
+            error = future.exception()
+            if error is not None:
+                failures.append(f"{tag}: {error}")
+    if failures:
+        total = len(operating) + sum(len(decks) for decks in probes.values())
+        raise SimulationError(f"{len(failures)} of {total} decks failed: " + "; ".join(failures))
+
+
+def fresh_folder(path):
+    """An empty folder with the project's .spiceinit, so no file of an earlier run can be read."""
+    path.mkdir(exist_ok=True)
+    for item in path.iterdir():
+        if item.is_file():
+            item.unlink()
+    spiceinit(path)
+    return path
+
+
 def margins(cases, positions=POSITIONS, includes=()):
-    """Phase margin of each probe at each (mode, code) case, from one deck a case."""
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
-    spiceinit(folder)
-    figures = {}
+    """Phase margin of each probe at each (mode, code) case.
+
+    Each case has one operating-point deck, and each of its positions one
+    probe deck started from that point by .nodeset, every deck in its own
+    folder.
+    """
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist_path = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     (folder / "opamp_probe.spice").write_text(probe_opamp(netlist_path.read_text()))
     (folder / "levels_probe.spice").write_text(probe_levels())
+
+    # one folder a deck
+    operating, probes = {}, {}
     for mode, code in cases:
-        deck = folder / f"loop_{mode}_{code}.sp"
-        deck.write_text(deck_text(header, netlist_path, mode, code, positions, includes, tag=f"{mode}_c{code}_"))
-        run(deck, folder)
+        circuit = circuit_text(header, netlist_path, folder, mode, code, includes)
+        work = fresh_folder(folder / f"{mode}_c{code}_op")
+        operating[mode, code] = work / f"loop_{mode}_c{code}_op.sp"
+        operating[mode, code].write_text(op_deck_text(circuit, mode, code))
+        probes[mode, code] = {}
+        for name, path in positions.items():
+            tag = f"{mode}_c{code}_{name}"
+            deck = fresh_folder(folder / tag) / f"loop_{tag}.sp"
+            deck.write_text(deck_text(circuit, work / "nodeset.spice", mode, code, name, path))
+            probes[mode, code][tag] = deck
+    run_decks(operating, probes)
+
+    # figures in the order of the cases
+    figures = {}
+    for mode, code in cases:
         for name in positions:
-            for kind in ("dm", "cm"):
-                freq, gain = loop_gain(folder, f"{mode}_c{code}_{name}", kind)
-                found, rises = phase_margin(freq, gain)
+            tag = f"{mode}_c{code}_{name}"
+            for kind in KINDS:
+                freq, gain = loop_gain(folder, tag, kind)
+                try:
+                    found, rises = phase_margin(freq, gain)
+                except MeasurementError as error:
+                    raise MeasurementError(f"{tag} {kind}: {error}") from None
                 label = f"{name}_{mode}_c{code}"
                 figures[f"pm_{kind}_{label}_deg"] = min(found)
                 figures[f"crossings_{kind}_{label}"] = len(found) + rises

@@ -1,11 +1,16 @@
 import re
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+from siamesebiquad import loopgain
 from siamesebiquad.errors import MeasurementError, SimulationError
-from siamesebiquad.loopgain import phase_margin, probe_opamp, tian
+from siamesebiquad.loopgain import POSITIONS, SWEEPS, deck_text, loop_gain, phase_margin, probe_opamp, run_decks, tian
 from siamesebiquad.spice import ROOT
+
+CASES = Path(__file__).parent / "cases" / "loopgain"
 
 
 def probe_runs(y11, y12, y21, y22):
@@ -85,6 +90,185 @@ def test_phase_margin_refuses_a_loop_that_never_crosses():
     freq = np.logspace(3, 6, 31)
     with pytest.raises(MeasurementError):
         phase_margin(freq, two_pole(freq))
+
+
+# sweep edges, on the probe files of tests/cases/loopgain (make_cases.py there writes them)
+
+def test_loop_gain_inside_the_sweep_gives_the_two_pole_margin():
+    freq, gain = loop_gain(CASES, "pp_c0_int1i", "dm")
+    margins, rises = phase_margin(freq, gain)
+    # |T| = 1 where (f/200M)^2 (1 + (f/300M)^2) = 1
+    crossing = 300e6 * np.sqrt((np.sqrt(1 + 4 * (200 / 300) ** 2) - 1) / 2)
+    assert len(margins) == 1 and rises == 0
+    assert margins[0] == pytest.approx(90 - np.degrees(np.arctan(crossing / 300e6)), abs=0.05)
+
+
+def test_phase_margin_refuses_a_crossover_past_the_end_of_the_sweep():
+    freq, gain = loop_gain(CASES, "pp_c0_int2i", "dm")
+    with pytest.raises(MeasurementError, match="end of the sweep"):
+        phase_margin(freq, gain)
+
+
+def test_phase_margin_refuses_a_loop_below_0_db_at_the_start_of_the_sweep():
+    freq, gain = loop_gain(CASES, "lp_c31_int1q", "cm")
+    with pytest.raises(MeasurementError, match="start of the sweep"):
+        phase_margin(freq, gain)
+
+
+@pytest.mark.parametrize("edge", [0, -1])
+def test_phase_margin_refuses_a_crossover_on_a_sweep_edge(edge):
+    freq = np.geomspace(*SWEEPS["dm"], 121)
+    gain = two_pole(freq, dc=1e4, first=1e4, second=3e8)
+    gain = gain / np.abs(gain[edge])
+    with pytest.raises(MeasurementError, match="sweep"):
+        phase_margin(freq, gain)
+
+
+def test_the_narrow_sweep_reads_the_margin_of_the_wide_one():
+    wide = np.geomspace(1e5, 5e9, 188)
+    narrow = np.geomspace(*SWEEPS["dm"], 121)
+    for second in (1.5e8, 3e8, 6e8):
+        assert phase_margin(narrow, two_pole(narrow, second=second))[0][0] == pytest.approx(
+            phase_margin(wide, two_pole(wide, second=second))[0][0], abs=0.1)
+
+
+def test_a_dip_through_0_db_inside_the_sweep_counts_as_a_crossing():
+    freq = np.geomspace(*SWEEPS["dm"], 121)
+    s = 1j * freq / 3e6
+    dip = (1 + s / 50 + s ** 2) / (1 + s / 0.5 + s ** 2)
+    margins, rises = phase_margin(freq, 2 * two_pole(freq) * dip)
+    assert len(margins) == 2 and rises == 1
+
+
+@pytest.mark.parametrize("garble", ["short", "other sweep", "nan"])
+def test_loop_gain_refuses_a_garbled_probe_file(tmp_path, garble):
+    shutil.copytree(CASES / "pp_c0_int1i", tmp_path / "pp_c0_int1i")
+    path = tmp_path / "pp_c0_int1i" / "pp_c0_int1i_dm_i"
+    lines = path.read_text().splitlines()
+    if garble == "short":
+        lines = lines[:-10]
+        (tmp_path / "pp_c0_int1i" / "pp_c0_int1i_dm_v").write_text("\n".join(
+            (tmp_path / "pp_c0_int1i" / "pp_c0_int1i_dm_v").read_text().splitlines()[:-10]) + "\n")
+    elif garble == "other sweep":
+        lines[5] = lines[5].replace(lines[5].split()[0], "1.30000000e+07", 1)
+    else:
+        lines[5] = " ".join(lines[5].split()[:1] + ["nan", "0"])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError):
+        loop_gain(tmp_path, "pp_c0_int1i", "dm")
+
+
+def test_phase_margin_refuses_a_short_or_unordered_sweep():
+    with pytest.raises(MeasurementError, match="two or more"):
+        phase_margin(np.array([1e6]), np.array([10.0]))
+    with pytest.raises(MeasurementError, match="do not rise"):
+        phase_margin(np.array([1e6, 1e9, 1e8]), np.array([10.0, 0.1, 1.0]))
+
+
+# decks and their runs
+
+def test_every_probe_deck_holds_one_position_with_both_sweeps():
+    circuit = loopgain.circuit_text(Path("/h.spice"), Path("/n.spice"), Path("/run"), "pp", 31)
+    text = deck_text(circuit, Path("/run/pp_c31_op/nodeset.spice"), "pp", 31, "int2q", POSITIONS["int2q"])
+    assert text.startswith("* loop gain probes, mode pp, code 31, int2q\n")
+    assert ".include /run/opamp_probe.spice" in text
+    assert ".include /run/pp_c31_op/nodeset.spice" in text
+    assert ".param mode=1 code=31" in text
+    assert text.index("op\nwrnodev op_check.ic") < text.index("ac dec")
+    assert text.count("ac dec 40 1e+06 1e+09") == 2 and text.count("ac dec 40 300000 3e+08") == 2
+    assert re.findall(r"^wrdata (\S+)", text, re.M) == [
+        "pp_c31_int2q_dm_v", "pp_c31_int2q_dm_i", "pp_c31_int2q_cm_v", "pp_c31_int2q_cm_i"]
+    assert "xchi" not in text
+
+
+def fake_run(failing=(), transient=()):
+    """Stands in for ngspice: writes the operating point that the deck asks for, from the case files."""
+
+    def run(deck, folder):
+        if deck.stem in failing:
+            raise SimulationError(f"ngspice on {deck.name} did not finish within 600 s")
+        text = deck.read_text()
+        for name in ("op.ic", "op_check.ic"):
+            if f"wrnodev {name}" in text:
+                source = "op_other.ic" if "other" in deck.stem else "op_reference.ic"
+                shutil.copy(CASES / source, Path(folder) / name)
+        return "Note: Transient op started\n" if deck.stem in transient else ""
+
+    return run
+
+
+def decks(tmp_path, names):
+    operating, probes = {}, {}
+    for case, positions in names.items():
+        (tmp_path / case).mkdir()
+        operating[case] = tmp_path / case / f"{case}.sp"
+        operating[case].write_text("op\nwrnodev op.ic\n")
+        probes[case] = {}
+        for name in positions:
+            (tmp_path / name).mkdir()
+            probes[case][name] = tmp_path / name / f"{name}.sp"
+            probes[case][name].write_text("op\nwrnodev op_check.ic\n")
+    return operating, probes
+
+
+def test_run_decks_passes_decks_at_their_case_operating_point(monkeypatch, tmp_path):
+    monkeypatch.setattr(loopgain, "run", fake_run())
+    operating, probes = decks(tmp_path, {"lp_c0_op": ["lp_c0_int1i", "lp_c0_int2i"]})
+    run_decks(operating, probes, jobs=2)
+    nodeset = (tmp_path / "lp_c0_op" / "nodeset.spice").read_text()
+    assert ".nodeset v(xdut.xchi.xint1.xamp.cmfb) = 0.61432" in nodeset
+
+
+def test_run_decks_refuses_a_deck_at_another_operating_point(monkeypatch, tmp_path):
+    monkeypatch.setattr(loopgain, "run", fake_run())
+    operating, probes = decks(tmp_path, {"lp_c0_op": ["lp_c0_int1i", "lp_c0_other"]})
+    with pytest.raises(SimulationError, match=r"1 of 3 decks failed: lp_c0_other: the operating point is 0\.0612043 V at xdut\.xchi\.xint1\.ap "):
+        run_decks(operating, probes, jobs=2)
+
+
+def test_run_decks_names_every_failed_deck(monkeypatch, tmp_path):
+    monkeypatch.setattr(loopgain, "run", fake_run(failing=("pp_c0_op", "lp_c0_int2i"), transient=("lp_c0_int1q",)))
+    operating, probes = decks(tmp_path, {"lp_c0_op": ["lp_c0_int1i", "lp_c0_int2i", "lp_c0_int1q"],
+                                         "pp_c0_op": ["pp_c0_int1i"]})
+    with pytest.raises(SimulationError) as caught:
+        run_decks(operating, probes, jobs=2)
+    message = str(caught.value)
+    assert message.startswith("3 of 6 decks failed: ")
+    assert "pp_c0_op: ngspice on pp_c0_op.sp did not finish within 600 s" in message
+    assert "lp_c0_int2i: ngspice on lp_c0_int2i.sp" in message
+    assert "lp_c0_int1q: lp_c0_int1q.sp: the operating point fell back to a transient solution" in message
+    assert "pp_c0_int1i" not in message and "lp_c0_int1i:" not in message
+
+
+def test_fresh_folder_leaves_no_file_of_an_earlier_run(tmp_path):
+    (tmp_path / "lp_c0_int1i").mkdir()
+    (tmp_path / "lp_c0_int1i" / "op_check.ic").write_text(".ic v(vdd) = 1.8\n")
+    folder = loopgain.fresh_folder(tmp_path / "lp_c0_int1i")
+    assert [item.name for item in folder.iterdir()] == [".spiceinit"]
+
+
+def test_operating_point_check_allows_the_rounding_of_wrnodev():
+    reference = loopgain.read_nodes(CASES / "op_reference.ic")
+    rounded = {node: value + 2e-5 for node, value in reference.items()}
+    loopgain.check_operating_point(rounded, reference)
+    with pytest.raises(MeasurementError, match="other nodes"):
+        loopgain.check_operating_point({**reference, "extra": 0.0}, reference)
+
+
+@pytest.mark.parametrize("line", [".ic v(vdd) = 1.7q1", ".ic v(vdd) = nan", ".ic vdd = 1.71", "1.71"])
+def test_read_nodes_refuses_a_garbled_line(tmp_path, line):
+    path = tmp_path / "op.ic"
+    path.write_text((CASES / "op_reference.ic").read_text().replace(".ic v(vdd) = 1.71", line))
+    with pytest.raises(MeasurementError, match="line 4"):
+        loopgain.read_nodes(path)
+
+
+def test_read_nodes_refuses_an_empty_or_missing_file(tmp_path):
+    (tmp_path / "op.ic").write_text("* Circuit: nothing\n")
+    with pytest.raises(MeasurementError, match="no node voltage"):
+        loopgain.read_nodes(tmp_path / "op.ic")
+    with pytest.raises(MeasurementError, match="does not exist"):
+        loopgain.read_nodes(tmp_path / "none.ic")
 
 
 # probe copy of the opamp

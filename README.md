@@ -125,6 +125,8 @@ runs at commit b7eac61 named above.
 | `signoff run signoff/siamesebiquad.toml`, spec check, alone on the machine | 825 s |
 | the same run's planted faults (two) | 139 s |
 | `make model-records` (three corners, 1000 samples at tt), after the layout | 30 s |
+| `signoff sim signoff/siamesebiquad.toml loopgain --corner slow_cold --samples 0`, four decks one after another (commit 2c4240e) | 7 min 23 s, 445 s CPU |
+| the same, one deck a position side by side from a shared operating point (two runs) | 42 s and 60 s, 206 s and 218 s CPU |
 
 Magic's netlist has about 470 MOS fingers and 600 capacitors an opamp, and each
 ngspice run then needs 1.9 GB; the merge brings the MOS to 54 instances an
@@ -133,9 +135,16 @@ opamp.
 The whole of `.ci/run` on a clean clone of commit 3cc4fdf took 25 min 20 s on
 8 cores, with 112.7 min of CPU time. Two cores would need at least 56 min,
 half the CPU time. The macro's spec check dominates (1019 s in that run): the
-trim search with its 30 mismatch samples, and the `loopgain` runs, which go
-one after another at each corner. The crossings took 325 s, the macro's
+trim search with its 30 mismatch samples, and the `loopgain` runs, which then
+went one after another at each corner. The crossings took 325 s, the macro's
 planted faults 109 s and the opamp's configuration about a minute.
+
+`loopgain` now runs 20 decks at each corner, up to eight at once, and stands
+first in both of its configurations. The two `loopgain` rows in the table
+above are single runs made while other work ran ngspice on the same machine
+(up to eight runs beside the old one for part of its time, two and five
+beside the new ones), so they are indicative only. No CI run has been timed with the
+change yet.
 
 ## Using it
 
