@@ -125,9 +125,9 @@ xmsrcp outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58
 xmsrcn outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=50 m=50 $ 50 fingers, 500 uA
 
 * Miller compensation, trimmed with Cf
-xccp d1p zp b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd vss miller_cap
+xccp zp d1p b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd vss miller_cap
 xrzp zp outp vss sky130_fd_pr__res_high_po w=1.41 l=2.26 $ 800 Ohm, left half plane zero near the loaded crossover
-xccn d1n zn b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd vss miller_cap
+xccn zn d1n b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd vss miller_cap
 xrzn zn outn vss sky130_fd_pr__res_high_po w=1.41 l=2.26 $ 800 Ohm
 
 * common-mode sense
