@@ -24,11 +24,14 @@ crossing:
 	signoff sim $(CROSSINGS) $(BENCH) --corner $(CORNER) --samples 0
 
 # block benches that no row uses, recorded at one corner; the opamp bench reads device currents,
-# which only the schematic's device names give
+# which only the schematic's device names give. The swing bench runs where the swing is tightest,
+# at 1.71 V and -40 C, on the schematic until the turned Miller arrays are drawn.
 blocks:
 	signoff sim $(CONFIG) opamp --corner $(CORNER) --schematic
 	signoff sim $(CONFIG) switches --corner $(CORNER)
 	signoff sim $(CONFIG) integrator --corner $(CORNER)
+	signoff sim $(CONFIG) swing --corner slow_cold --schematic
+	signoff sim $(CROSSINGS) swing --corner ss_cold_low --schematic
 
 test: pytest layout signoff
 

@@ -26,8 +26,8 @@ def bench_deck(template, code, header, netlist):
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
 
 
-def trim_and_sweep(folder, header, netlist, vdd):
-    """The tester's search on the transistors, then the filter figures at the found code."""
+def trim_search(folder, header, netlist, vdd):
+    """The tester's search on the transistors, one tone run a code in its own folder."""
 
     def measure_lag(code):
         name = f"tone_code{code:02d}"
@@ -49,7 +49,12 @@ def trim_and_sweep(folder, header, netlist, vdd):
         # one code serves both channels, so the search follows their mean lag
         return sum(lags) / len(lags)
 
-    result = search(measure_lag)
+    return search(measure_lag)
+
+
+def trim_and_sweep(folder, header, netlist, vdd):
+    """The tester's search on the transistors, then the filter figures at the found code."""
+    result = trim_search(folder, header, netlist, vdd)
     sweep = folder / "sweep"
     sweep.mkdir(exist_ok=True)
     spiceinit(sweep)
