@@ -218,9 +218,9 @@ def main():
             label = f"{case.name}_{channel}"
             print(f"thd_{label}_db = {figures['thd_db']:.2f}")
             print(f"amp_{label}_v = {figures['amplitude']:.4f}")
-            print(f"hd2_{label}_db = {figures['harmonics_db'][2]:.2f}")
-            print(f"hd3_{label}_db = {figures['harmonics_db'][3]:.2f}")
-            print(f"residual_{label}_db = {figures['residual_db']:.1f}")
+            print(f"hd2_{label}_db = {figures['hd2_db']:.2f}")
+            print(f"hd3_{label}_db = {figures['hd3_db']:.2f}")
+            print(f"drift_{label}_db = {figures['drift_db']:.1f}")
         gain_s, tone_s = result["seconds"]
         print(f"# {case.name}: gain run {gain_s:.0f} s, tone run {tone_s:.0f} s, harmonics 2 to {COUNTED}")
 

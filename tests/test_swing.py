@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from siamesebiquad import swing
-from siamesebiquad.distortion import MAX_RESIDUAL_DB, harmonics, thd
+from siamesebiquad.distortion import COUNTED, MAX_DRIFT_DB, harmonics, thd
 from siamesebiquad.errors import CaptureError, MeasurementError, SimulationError
 from siamesebiquad.measure import check_capture
 
@@ -17,7 +17,7 @@ CYCLES = 8
 SETTLE = 2 * PERIOD
 
 
-def simulator_time(cycles, seed=3, points_per_cycle=400):
+def simulator_time(cycles, seed=3, points_per_cycle=600):
     # steps between 0.3 and 1.7 of the mean, with a burst of short ones as at a breakpoint
     rng = np.random.default_rng(seed)
     mean = PERIOD / points_per_cycle
@@ -52,8 +52,8 @@ def test_cubic_hd3_exact(amplitude, a3):
     third = abs(a3) * amplitude**3 / 4
     assert figures["amplitude"] == pytest.approx(abs(tone), rel=1e-9)
     assert figures["thd_db"] == pytest.approx(20 * math.log10(third / abs(tone)), abs=1e-6)
-    assert figures["harmonics_db"][3] == pytest.approx(figures["thd_db"], abs=1e-6)
-    assert figures["harmonics_db"][2] < -250
+    assert figures["hd3_db"] == pytest.approx(figures["thd_db"], abs=1e-6)
+    assert figures["hd2_db"] < -250
 
 
 def test_cubic_hd3_small_signal_rule():
@@ -63,17 +63,27 @@ def test_cubic_hd3_small_signal_rule():
     assert 10 ** (figures["thd_db"] / 20) == pytest.approx(a3 * amplitude**2 / 4, rel=1e-3)
 
 
-def test_sum_over_harmonics_two_to_seven():
+def test_sum_over_the_counted_harmonics():
     time = simulator_time(CYCLES + 1, seed=5)
     phase = OMEGA * time
-    levels = {2: 1e-4, 3: 3e-4, 5: 2e-5, 7: 1e-5, 9: 1e-3}
+    levels = {2: 1e-4, 3: 3e-4, 5: 2e-5, 7: 1e-5, 11: 3e-5, 15: 1e-5, 21: 1e-3}
     signal = np.cos(phase) + sum(level * np.cos(order * phase + order) for order, level in levels.items())
     figures = thd(time, signal, FREQ, CYCLES)
 
-    # the ninth is fitted but not counted
-    counted = math.sqrt(sum(level**2 for order, level in levels.items() if order <= 7))
+    # the 21st is fitted but not counted
+    counted = math.sqrt(sum(level**2 for order, level in levels.items() if order <= COUNTED))
     assert figures["thd_db"] == pytest.approx(20 * math.log10(counted), abs=1e-6)
-    assert figures["harmonics_db"][5] == pytest.approx(20 * math.log10(2e-5), abs=1e-5)
+    phasors, _ = harmonics(time, signal, FREQ, CYCLES)
+    assert abs(phasors[4]) == pytest.approx(2e-5, rel=1e-5)
+
+
+def test_hard_nonlinearity_is_settled():
+    # a soft clip has harmonics far past those fitted, which must not read as unsettled
+    time = simulator_time(CYCLES + 1, seed=6)
+    signal = np.tanh(2.5 * np.cos(OMEGA * time))
+    figures = thd(time, signal, FREQ, CYCLES)
+    assert -30 < figures["thd_db"] < -10
+    assert figures["drift_db"] < MAX_DRIFT_DB
 
 
 def test_last_cycles_after_settling():
@@ -93,9 +103,23 @@ def test_last_cycles_after_settling():
 
 def test_unsettled_capture_refused():
     time = simulator_time(CYCLES + 1, seed=4)
-    start = 1e-3 * np.exp(-time / (4 * PERIOD))
+    # the filter's own ringing near the tone, not yet decayed
+    start = 1e-3 * np.exp(-time / (4 * PERIOD)) * np.cos(0.93 * OMEGA * time)
     with pytest.raises(CaptureError, match="not a settled periodic tone"):
         thd(time, np.cos(OMEGA * time) + start, FREQ, CYCLES)
+
+
+def test_second_tone_refused():
+    time = simulator_time(CYCLES + 1, seed=9)
+    signal = np.cos(OMEGA * time) + 1e-4 * np.cos(1.37 * OMEGA * time)
+    with pytest.raises(CaptureError, match="not a settled periodic tone"):
+        thd(time, signal, FREQ, CYCLES)
+
+
+def test_odd_cycle_count_refused():
+    time = simulator_time(CYCLES + 1)
+    with pytest.raises(MeasurementError, match="even"):
+        thd(time, np.cos(OMEGA * time), FREQ, 7)
 
 
 def test_short_capture_refused():
@@ -135,9 +159,9 @@ def test_garbled_time_refused():
 
 def test_pure_tone_reads_far_below_any_limit():
     time = simulator_time(CYCLES + 1, seed=8)
-    amplitudes, residual = harmonics(time, 0.8 * np.cos(OMEGA * time), FREQ, CYCLES)
-    assert amplitudes[0] == pytest.approx(0.8, rel=1e-12)
-    assert amplitudes[1:].max() < 1e-12 and residual < 1e-12
+    phasors, residual = harmonics(time, 0.8 * np.cos(OMEGA * time), FREQ, CYCLES)
+    assert abs(phasors[0]) == pytest.approx(0.8, rel=1e-12)
+    assert np.abs(phasors[1:]).max() < 1e-12 and residual < 1e-12
 
 
 def test_full_swing_capture_passes_and_clipped_refused():
@@ -190,5 +214,5 @@ def test_tone_deck_tolerances_and_window():
     assert "sin(0 {drive/2} 2e+06 1.25e-07)" in deck
 
 
-def test_residual_limit_sits_below_the_budget():
-    assert MAX_RESIDUAL_DB <= swing.LIMIT_DB - 20
+def test_drift_limit_sits_below_the_budget():
+    assert MAX_DRIFT_DB <= swing.LIMIT_DB - 20
