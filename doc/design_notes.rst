@@ -206,6 +206,22 @@ Transmission gate PMOS
    corner, so the NMOS sets the on-resistance (170 Ohm at tt, 251 Ohm at
    slow_cold) and the PMOS is kept at 2 um.
 
+Miller bit switches on the swinging node
+   The Miller arrays were first wired with their bit switches (``x`` of
+   ``miller_cap``) on ``zp`` and ``zn``, which follow the output through Rz.
+   Each on bit's NMOS switch then loses its drive near the top of the swing
+   and modulates the Miller capacitance. The ``swing`` bench read THD of
+   -55.8 dB (polyphase, +2 MHz) and -59.0 dB (lowpass, 1 MHz) at ss_cold_low,
+   code 31, and -69.4 and -73.9 dB at slow_cold, code 3, with 1.015 to
+   1.020 V peak differential out (commit bb3e3a8 with the old ``opamp``,
+   schematic). Its polyphase deck run by hand with the drive scaled to 0.86 V
+   out gave HD3 -60.3 dB at ss_cold_low. The arrays are now turned round, so
+   that the switches sit on ``d1p`` and ``d1n`` (about 0.80 V at ss_cold_low,
+   and nearly still) and the transmission-gate ties of the off bits take the
+   output side. The same runs then read -82.3 and -82.8 dB at ss_cold_low and
+   -83.5 and -84.3 dB at slow_cold, and 0.86 V gives HD3 -93.8 dB. The drawn
+   opamp still has the old wiring.
+
 Layout
 ------
 
@@ -300,3 +316,18 @@ Operating point
    Every deck's operating point converges only through ngspice's gmin
    stepping, which costs about 4 s a run. Node sets on the opamp outputs and
    summing nodes did not avoid it. It is left as it is for now.
+
+Operating point at tight tolerances
+   With reltol 1e-5 or below, gmin and source stepping both fail and ngspice
+   takes a pseudo-transient operating point. The ``swing`` bench writes the
+   default-tolerance operating point of its gain run as ``.nodeset`` lines,
+   from which the tight run converges directly, and refuses a tight run that
+   still falls back.
+
+Harmonics above those fitted
+   The first ``swing`` fit carried 15 harmonics and refused any capture whose
+   misfit exceeded -90 dB of the tone. With the old Miller wiring, the odd
+   harmonics reach the 11th within 12 dB of the 3rd, so the misfit read
+   -71 dB on a capture that was settled to -140 dB. The fit now carries 31
+   harmonics, THD counts 2 to 15, and settling is judged from the two halves
+   of the window instead.

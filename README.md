@@ -111,6 +111,44 @@ each did.
 The `cf_fixed_ff` figures are from `benches/model_blocks.sp` run at tt with
 the extracted opamp, with and without the patch, outside signoff.
 
+## Full-swing distortion
+
+The `swing` bench (`siamesebiquad/swing.py`) checks the output swing: THD at
+most -70 dB with 1.0 V peak differential at each output, in polyphase mode
+with a quadrature tone at +2 MHz (Q lagging I) and in lowpass mode at 1 MHz.
+It runs the tester's search at the corner, sets the drive 2% above what the
+small-signal gain at the tone needs, and then runs one transient a mode, side
+by side. The transients use reltol 1e-6, vntol 1 nV, abstol 1 fA and a fixed
+1 ns step, settle for 6 us (polyphase) or 2 us (lowpass) and then run 8 whole
+cycles. A Fourier series to the 31st harmonic is fitted by weighted least
+squares to the simulator's own points, and THD counts harmonics 2 to 15 of
+outI and outQ. The bench exits non-zero above -70 dB. It refuses a capture
+that is short, clipped, silent or not finite, or whose two half windows
+disagree by more than -90 dB of the tone in any counted harmonic (not
+settled).
+
+At reltol 1e-5 and below, ngspice's gmin and source stepping fail on this
+netlist and the operating point falls back to a pseudo-transient one. So the
+gain run's operating point, found at the default tolerances, is written as
+`.nodeset` lines for the tight run, and a tight run that still falls back is
+refused.
+
+Figures on the schematic at commit bb3e3a8 (`signoff sim ... swing
+--schematic`), the worse of outI and outQ, which agree within 0.01 dB:
+
+| Corner | Code | Polyphase, +2 MHz | Lowpass, 1 MHz | Output, pp / lp | Wall time |
+|---|---|---|---|---|---|
+| slow_cold | 3 | -83.50 dB | -84.34 dB | 1.021 / 1.020 V | 2 min 56 s |
+| ss_cold_low (crossings) | 31, saturated | -82.26 dB | -82.83 dB | 1.021 / 1.020 V | 2 min 45 s |
+
+With the maximum step halved (`SWING_MAX_STEP_NS=0.5`, which can only make
+the step finer) the ss_cold_low figures are again -82.26 and -82.83 dB, and
+with the old Miller wiring again -55.80 and -59.01 dB (design notes). Most
+of the distortion is the 3rd and 5th harmonics of the NMOS output stages near
+the bottom of the swing, so it rises fast with level. The bench's polyphase
+deck at ss_cold_low, run by hand with its drive scaled to 0.86 V peak
+differential out, reads -92.5 dB (HD3 -93.8 dB).
+
 ## Run time
 
 Measured on this machine (8 cores), one ngspice thread a run. The two
@@ -125,6 +163,8 @@ runs at commit b7eac61 named above.
 | `signoff run signoff/siamesebiquad.toml`, spec check, alone on the machine | 825 s |
 | the same run's planted faults (two) | 139 s |
 | `make model-records` (three corners, 1000 samples at tt), after the layout | 30 s |
+| `swing` bench, one corner, schematic, commit bb3e3a8: trim search, then both modes side by side | 2 min 45 s to 2 min 56 s |
+| one `swing` tone transient (10 us, 1 ns step), schematic, commit bb3e3a8 | 72 to 97 s |
 
 Magic's netlist has about 470 MOS fingers and 600 capacitors an opamp, and each
 ngspice run then needs 1.9 GB; the merge brings the MOS to 54 instances an
@@ -155,7 +195,7 @@ configuration in `signoff/` (the macro, the crossings and the drawn opamp).
 designing, and `make crossing BENCH=trimmed CORNER=ss_cold_low` the same at a
 crossing. `make layout` draws the opamp and extracts it, and `make layout-png`
 redraws `doc/opamp_layout.png` from it. `make blocks` runs the block benches that no row uses (`opamp`,
-`switches`, `integrator`), and `make r6-check` runs `loopgain` at tt on a copy
+`switches`, `integrator`, and `swing` at slow_cold and at the ss_cold_low crossing), and `make r6-check` runs `loopgain` at tt on a copy
 whose CMFB compensation is removed from the schematic and the layout. On the
 extracted opamp that copy reads 62.5 degrees of common-mode margin against
 79.1 with the compensation (commit b500044), so the row still holds there.
