@@ -143,11 +143,12 @@ Figures on the schematic at commit bb3e3a8 (`signoff sim ... swing
 
 With the maximum step halved (`SWING_MAX_STEP_NS=0.5`, which can only make
 the step finer) the ss_cold_low figures are again -82.26 and -82.83 dB, and
-with the old Miller wiring again -55.80 and -59.01 dB (design notes). Most
-of the distortion is the 3rd and 5th harmonics of the NMOS output stages near
-the bottom of the swing, so it rises fast with level. The bench's polyphase
-deck at ss_cold_low, run by hand with its drive scaled to 0.86 V peak
-differential out, reads -92.5 dB (HD3 -93.8 dB).
+with the old Miller wiring again -55.80 and -59.01 dB (design notes). The
+distortion is odd (HD2 below -140 dB) and rises much faster than the square of
+the level. At 1.02 V the single-ended outputs come down to 0.116 V at
+ss_cold_low and 0.130 V at slow_cold, near the 0.15 V that the NMOS output
+stages need. The bench's polyphase deck at ss_cold_low, run by hand with its
+drive scaled to 0.86 V peak differential out, reads -92.5 dB (HD3 -93.8 dB).
 
 ## Run time
 
