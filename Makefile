@@ -3,7 +3,7 @@ CROSSINGS := signoff/crossings.toml
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all trim test pytest draw layout layout-png signoff bench crossing blocks r6-check model-records datasheet clean
+.PHONY: all trim test pytest draw layout layout-png signoff bench crossing blocks cm-mismatch-crossing r6-check model-records datasheet clean
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 OPAMP := signoff/opamp.toml
@@ -25,13 +25,17 @@ crossing:
 
 # block benches that no row uses, recorded at one corner; the opamp bench reads device currents,
 # which only the schematic's device names give. The swing bench runs where the swing is tightest,
-# at 1.71 V and -40 C, on the schematic until the turned Miller arrays are drawn.
-blocks:
+# at 1.71 V and -40 C, with the extracted opamp.
+blocks: layout
 	signoff sim $(CONFIG) opamp --corner $(CORNER) --schematic
 	signoff sim $(CONFIG) switches --corner $(CORNER)
 	signoff sim $(CONFIG) integrator --corner $(CORNER)
-	signoff sim $(CONFIG) swing --corner slow_cold --schematic
-	signoff sim $(CROSSINGS) swing --corner ss_cold_low --schematic
+	signoff sim $(CONFIG) swing --corner slow_cold --samples 0
+	signoff sim $(CROSSINGS) swing --corner ss_cold_low --samples 0
+
+# the 30 mismatch samples of the output common mode at the cold passives-low crossing, recorded
+cm-mismatch-crossing: layout
+	signoff sim $(CROSSINGS) cm_mismatch --corner ss_cold_low --samples 30
 
 test: pytest layout signoff
 
