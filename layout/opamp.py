@@ -16,8 +16,8 @@ CM_TAIL = (41.2, 0.5)        # xmcmtaila, xmcmtailb
 OUTPUT_SOURCE = (500, 0.5)   # xmsrc[pn]0 to 9
 PAIR = (240, 0.5)            # xmin[pn], low Vt
 BLEED = (2, 0.5)             # xmbleed[pn]
-CASCODE = (200, 0.5)         # xmcas[pn]
-LOAD = (11, 1.5)             # one unit of xmload[pn], xmcmdiode, xmcmdummy, low Vt
+CASCODE = (200, 0.3)         # xmcas[pn]
+LOAD = (11, 1.0)             # one unit of xmload[pn], xmcmdiode, xmcmdummy, low Vt
 LOAD_UNITS = 3
 PB_RISER = -60.5             # x of the pb riser, clear of the ib riser at -58 and nb at -63
 LOAD_SLOT = 9.45             # row pitch of a load unit less 1 um, for the risers above it
@@ -792,10 +792,10 @@ def main(path="build/layout/opamp.gds"):
     p_left, n_left = -1.5 - 2 * length, -0.5 - length
     n_right, p_right = 0.5, 1.5 + length
     pair_cells = [
-        (p_left, "p", -18.0, column(-9.5 - cascode_length, 9, CASCODE[1]), column(p_left, 3), True),
+        (p_left, "p", -18.0, column(-9.5 - cascode_length, 5, CASCODE[1]), column(p_left, 3), True),
         (n_left, "n", -9.0, column(n_left, 6), column(n_left, 11), False),
         (n_right, "n", 9.0, column(9.5, 1, CASCODE[1]), column(n_right, 3), True),
-        (p_right, "p", 18.0, -column(-9.5 - cascode_length, 9, CASCODE[1]), column(p_right, fingers - 1), False),
+        (p_right, "p", 18.0, -column(-9.5 - cascode_length, 5, CASCODE[1]), column(p_right, fingers - 1), False),
     ]
     for x, side, x_gate, x_drain, x_source, to_cascode in pair_cells:
         device = fet(top, "pfet", w, PAIR[1], fingers, x, Y_P, gate=f"in{side}", drain=f"c1{side}", source="tail", body="vdd", dummy="tail", roles=True, tie=False, lvt=True)

@@ -99,17 +99,17 @@ xminn c1n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=2
 * pair cascodes
 * The gates sit at vss. Each sits in its own well on its source, and its width keeps |Vgs| low,
 * so the pair keeps its drain-source headroom at fast_hot.
-xmcasp d1p vss c1p c1p sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=20 m=20 $ the pair alone gives too little stage-1 gain into the loads
-xmcasn d1n vss c1n c1n sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=20 m=20 $ the pair alone gives too little stage-1 gain into the loads
+xmcasp d1p vss c1p c1p sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=20 m=20 $ the pair alone gives too little stage-1 gain into the loads, 0.3 um for the pair's headroom at ff, 1.71 V, 85 C
+xmcasn d1n vss c1n c1n sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=20 m=20 $ the pair alone gives too little stage-1 gain into the loads, 0.3 um for the pair's headroom at ff, 1.71 V, 85 C
 
 * stage-1 loads
 * Three cmfb diode units each, so the loads carry three times the error amplifier's current.
 * Low-Vt and 5.5 um fingers keep them in saturation under the low-Vt output devices at fast_hot.
-xmloadp d1p cmfb degp vss sky130_fd_pr__nfet_01v8_lvt w=5.5 l=1.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 mult=6 m=6 $ three units of two 5.5 um fingers, 1.5 um keeps the cmfb pole above the common-mode crossover
+xmloadp d1p cmfb degp vss sky130_fd_pr__nfet_01v8_lvt w=5.5 l=1.0 ad=1.595 as=1.595 pd=11.58 ps=11.58 mult=6 m=6 $ three units of two 5.5 um fingers, 1 um keeps the cmfb pole above the common-mode crossover
 xrdegp0 degp vss vss sky130_fd_pr__res_high_po w=1.41 l=14 $ unit, 3.4 kOhm; 0.2 V leaves the error amplifier range at ff_lowv_hot
 xrdegp1 degp vss vss sky130_fd_pr__res_high_po w=1.41 l=14
 xrdegp2 degp vss vss sky130_fd_pr__res_high_po w=1.41 l=14
-xmloadn d1n cmfb degn vss sky130_fd_pr__nfet_01v8_lvt w=5.5 l=1.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 mult=6 m=6 $ three units of two 5.5 um fingers, 1.5 um keeps the cmfb pole above the common-mode crossover
+xmloadn d1n cmfb degn vss sky130_fd_pr__nfet_01v8_lvt w=5.5 l=1.0 ad=1.595 as=1.595 pd=11.58 ps=11.58 mult=6 m=6 $ three units of two 5.5 um fingers, 1 um keeps the cmfb pole above the common-mode crossover
 xrdegn0 degn vss vss sky130_fd_pr__res_high_po w=1.41 l=14 $ unit, 3.4 kOhm; 0.2 V leaves the error amplifier range at ff_lowv_hot
 xrdegn1 degn vss vss sky130_fd_pr__res_high_po w=1.41 l=14
 xrdegn2 degn vss vss sky130_fd_pr__res_high_po w=1.41 l=14
@@ -158,8 +158,8 @@ xmcma cmfb avg cmsa vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=
 xmcmb cmdum vcm cmsb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=4 m=4 $ 40/0.5 in four fingers, near weak inversion
 
 * cmfb diode, one load unit
-xmcmdiode cmfb cmfb degd vss sky130_fd_pr__nfet_01v8_lvt w=5.5 l=1.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 mult=2 m=2 $ one load unit, two 5.5 um fingers
-xmcmdummy cmdum cmdum degu vss sky130_fd_pr__nfet_01v8_lvt w=5.5 l=1.5 ad=1.595 as=1.595 pd=11.58 ps=11.58 mult=2 m=2 $ balances the error amplifier
+xmcmdiode cmfb cmfb degd vss sky130_fd_pr__nfet_01v8_lvt w=5.5 l=1.0 ad=1.595 as=1.595 pd=11.58 ps=11.58 mult=2 m=2 $ one load unit, two 5.5 um fingers
+xmcmdummy cmdum cmdum degu vss sky130_fd_pr__nfet_01v8_lvt w=5.5 l=1.0 ad=1.595 as=1.595 pd=11.58 ps=11.58 mult=2 m=2 $ balances the error amplifier
 xrdegd degd vss vss sky130_fd_pr__res_high_po w=1.41 l=14 $ one load unit
 xrdegu degu vss vss sky130_fd_pr__res_high_po w=1.41 l=14 $ one load unit
 
