@@ -55,10 +55,16 @@ layout-png: layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Each run's wall time and CPU time (its children's user and system time, from the shell's
+# times) go to build/run-times.txt for the README's run-time table.
+TIMED = start=$$(date +%s); signoff run $(1); status=$$?; times > build/times.tmp; \
+	echo "$(1) wall $$(( $$(date +%s) - start )) s, children user and system $$(tail -n 1 build/times.tmp)" >> build/run-times.txt; \
+	exit $$status
 signoff: layout
-	signoff run $(CONFIG)
-	signoff run $(CROSSINGS)
-	signoff run $(OPAMP)
+	rm -f build/run-times.txt
+	$(call TIMED,$(CONFIG))
+	$(call TIMED,$(CROSSINGS))
+	$(call TIMED,$(OPAMP))
 
 # loopgain at tt on a copy whose CMFB compensation is removed, extracted opamp
 r6-check:
