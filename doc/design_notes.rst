@@ -132,21 +132,19 @@ Common-mode error under mismatch
    The degeneration is now about 0.3 kOhm a half, and the common-mode
    crossover is left to the CMFB capacitors and the Miller arrays. The
    error-amplifier pair is low-Vt, 40/0.5 um with its well on vdd, the loads
-   and the CMFB diode are low-Vt with 5.5 um fingers, and the bench reads
-   -1.88, -1.94, -1.93 and -1.60 mV/uA, 7.2, 4.9, 7.1 and 4.1 times less
-   (commit 2d1941e, schematic), with common-mode margins of 70.7 degrees or
-   more in the bench's loop. Over 30 samples of the new ``cm_mismatch``
-   bench on the schematic the worst opamp reads 15.9 mV at tt and 15.2 mV at
-   ss_cold_low, with a sigma of 4.1 to 4.7 mV per opamp. The figures on the
-   extracted opamp are in the README.
+   and the CMFB diode are low-Vt with 5.5/1 um fingers, and the bench reads
+   -1.86, -1.93, -1.85 and -1.59 mV/uA, 7.2, 4.9, 7.4 and 4.1 times less
+   (commit 6ea4255, schematic). The figures over mismatch, from the
+   ``cm_startup_mismatch`` row and the 30 samples at ss_cold_low, are in the
+   README.
 
 Tail headroom at the cold corners
    With the input common mode 50 mV above vcm the ``opamp`` bench's least
    tail margin (Vsd - Vdsat of the main tail and both error-amplifier tails)
    was -101 mV at slow_cold and -111 mV at ss_cold_low (commit 2c4240e): the
    standard-Vt pair needs about 0.89 V of Vsg at 1.71 V and -40 C, and the
-   tail left saturation. A low-Vt pair gives the tails 155 and 133 mV
-   (commit 2d1941e).
+   tail left saturation. A low-Vt pair gives the tails 139 and 119 mV
+   (commit 6ea4255).
 
    The first low-Vt pair had its well on the tail, as before, and lost the
    other end. At fast_hot its Vsg fell to 0.29 V, so the tail sat at 1.02 V
@@ -156,8 +154,40 @@ Tail headroom at the cold corners
    gain at fast_hot fell to 54.7 dB against the 60 dB budget. The pair's
    well is now on vdd, so the body effect lifts the tail by about 0.14 V at
    fast_hot and by less at the cold corners, and the loads have 5.5 um
-   fingers. The DC gain reads 72.0, 75.3, 65.5 and 74.8 dB at the four
-   corners (3 kOhm loads).
+   fingers. With the 360/0.5 um pair of commit 2d1941e the DC gain read
+   72.0, 75.3, 65.5 and 74.8 dB at tt, slow_cold, fast_hot and ss_cold_low
+   (3 kOhm loads).
+
+Pair headroom at ff, 1.71 V, 85 C
+   The first CI run of the redrawn opamp (commit 1013186) failed
+   ``crossing_lp_f3db`` with 8.05 MHz at ff_lowv_hot, though the search
+   converged there (code 24, 0.27 LSB). At 1.71 V the body effect lifts the
+   tail less, the tail sat at 1.12 V while the 0.5 um cascodes held their
+   sources at 0.95 V, and the pair was 14 mV above saturation. Its gm and
+   the GBW fell to 126 MHz, and the excess phase raised the lowpass Q. The
+   cascodes are now 0.3 um long, which lowers their Vsg by about 0.1 V, and
+   the pair keeps 108 mV there. On the schematic the search then finds code
+   28 at ff_lowv_hot with 7.514 MHz and 1.984 MHz. The ``opamp`` bench
+   prints ``pair_margin_mv`` now.
+
+Common-mode margin with wide loads
+   With the loads and the CMFB diode at 5.5/1.5 um the gate capacitance on
+   ``cmfb`` doubled, and its pole came down near the stronger common-mode
+   loop's crossover. ``loopgain`` read 58.6 degrees at fast_hot and 58.8 at
+   ss_cold_low (polyphase int2, code 0, schematic), under the plan's
+   60 degrees, and 59.2 degrees at fast_hot with the extracted opamp. Larger
+   CMFB capacitors (0.4 pF) changed nothing. At 1 um the loads give
+   69.6 degrees at fast_hot on the schematic, and the correction and the DC
+   gain barely move (65.0 dB at fast_hot).
+
+Output offset of the low-Vt opamp
+   The 3 sigma output offset in lowpass mode rose from 8.07 and 10.45 mV
+   (commit b7eac61) to 15.70 and 13.59 mV for outI and outQ (CI run of
+   commit acf3d4b). The locked 20 mV still holds, but the plan's budget of
+   1.2 mV of input offset sigma an opamp is missed on outI, and it is an open
+   item. The pair (120 um2 a side) and the loads (33 um2 a side) are larger
+   than before, so the low-Vt devices' own mismatch is the first suspect; no
+   run has split the offset by device group yet.
 
 Error amplifier of short low-Vt devices
    A 40/0.35 um low-Vt error-amplifier pair would have fitted the old cell
@@ -255,11 +285,36 @@ Miller bit switches on the swinging node
    that the switches sit on ``d1p`` and ``d1n`` (about 0.80 V at ss_cold_low,
    and nearly still) and the transmission-gate ties of the off bits take the
    output side. The same runs then read -82.3 and -82.8 dB at ss_cold_low and
-   -83.5 and -84.3 dB at slow_cold, and 0.86 V gives HD3 -93.8 dB. The drawn
-   opamp still has the old wiring.
+   -83.5 and -84.3 dB at slow_cold, and 0.86 V gives HD3 -93.8 dB. With the
+   redrawn opamp, extracted, the bench reads -84.6 and -85.3 dB at slow_cold
+   (code 2) and -85.0 and -84.5 dB at ss_cold_low (code 31), at 1.02 V peak
+   differential out (the ``make blocks`` runs at commit acf3d4b).
 
 Layout
 ------
+
+Pair size and the centring after trim
+   A 360/0.5 um low-Vt pair a side has twice the gate area of the old
+   600/0.15 um pair, and the extra summing-node capacitance moved the
+   lowpass corner and polyphase centre after trim to 7.26 MHz and 1.923 MHz
+   at tt (schematic, ``trimmed``), 1.2% above the polyphase window's lower
+   edge. A 360/0.35 um pair centred them (7.54 and 1.99 MHz) but gave 60.0 dB
+   of DC gain at fast_hot, at the edge of the budget. The pair is now
+   240/0.5 um: 7.39 and 1.956 MHz on the schematic, 7.556 and 1.992 MHz with
+   the extracted opamp (code 12), with 116 mV of tail margin left at
+   ss_cold_low and 65.1 dB of DC gain at fast_hot.
+
+Risers beside source columns
+   After the pair and the cascodes changed size, some source and c1 risers no
+   longer sat on a source column of their cell, and each via stack left a
+   met1 slot of 0.04 to 0.12 um beside a column (KLayout m1.2, Magic
+   met1.2). The risers are now placed on a source column, found from the
+   finger pitch, and the cascodes keep their old place.
+
+Implants of the error amplifier's cells
+   At 0.5 um the four cells of the error-amplifier pair stand 0.525 um apart,
+   which leaves less than the 0.38 um spacing between their lvtn, psdm and
+   nsdm regions. One region of each now covers the four cells.
 
 Load rows after a size change
    The layout script places the risers of the load row for a fixed unit

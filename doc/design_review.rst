@@ -160,7 +160,8 @@ table say what each run has shown so far.
      - A split-source PMOS pair cannot share one n-well.
      - medium
      - The main pair has one tail and its well on it; the common-mode pair keeps
-       its well on the centre tap of its degeneration.
+       its well on the centre tap of its degeneration. Both wells later moved to
+       vdd (T1).
      - LVS in ``signoff/opamp.toml``.
    * - D6
      - The output common mode sat 34 to 39 mV from vcm from a current-ratio
@@ -171,6 +172,85 @@ table say what each run has shown so far.
        load degeneration (design notes).
      - ``startup`` at the corners and crossings; one 30-sample ``startup`` at
        tt (open item under mismatch).
+   * - T1
+     - At ss, 1.71 V, -40 C the tails have 116 to 150 mV of Vsd against about
+       110 mV of saturation voltage, so an input common mode raised by the
+       previous integrator's common-mode error takes them out of saturation
+       and GBW falls.
+     - high
+     - Low-Vt input and error-amplifier pairs, the main pair's well on vdd for
+       its headroom at fast_hot; the budget at 50 mV of input shift (U2).
+     - ``opamp`` bench, ``tail_margin_mv``, at slow_cold and ss_cold_low
+       (schematic).
+   * - T2
+     - The output common mode under mismatch (21.2 to 108.7 mV over 30 samples
+       at tt) exceeds the locked 50 mV, because each current error between the
+       tails and the loads passes through the error amplifier's 12.5 kOhm
+       degeneration.
+     - high
+     - About 0.3 kOhm of degeneration with the crossover set by the CMFB
+       capacitors and the Miller arrays, a low-Vt error amplifier and loads;
+       at least four times the correction at every corner and crossing.
+     - ``opamp`` bench, ``cm_shift_mv_per_ua``; the project row
+       ``cm_startup_mismatch`` (30 samples at each locked corner);
+       ``make cm-mismatch-crossing`` (30 samples at ss_cold_low, recorded).
+   * - T3
+     - The model reads Cf out of the driven plate and counts some bus wiring
+       twice, so its frequencies sit about 3% below the transistors'.
+     - medium
+     - Cf read into the bus through a 0 V source, each capacitance counted
+       once.
+     - Not built yet: the next issue, IIP3 on the model, builds it.
+   * - T4
+     - The tester trims at one temperature, and no run shows that a part
+       trimmed at 27 C stays within 5% over -40 to 85 C.
+     - medium
+     - A budget for trim at 27 C and operation at -40 and 85 C.
+     - Not built yet: the next issue builds ``make trim-temperature``.
+   * - T5
+     - The Miller arrays switched their bits on ``zp`` with NMOS switches,
+       which open near the top of the swing.
+     - high
+     - The arrays turned round, so that the switches sit on the stage-1
+       outputs.
+     - ``swing`` bench in ``make blocks`` at slow_cold and ss_cold_low, each at
+       its own code (extracted opamp).
+   * - U1
+     - ``loopgain`` ran its four decks one after another, about 5 minutes each
+       at slow_cold, which set CI's wall time and would pass the 600 s limit
+       with the cascade.
+     - high
+     - One deck a mode, code and position, side by side from a checked shared
+       operating point, sweeps around the crossovers only, the bench first in
+       its configurations.
+     - The README's run-time table, from the CI run it names.
+   * - U2
+     - A tail budget at 110 mV of input shift would need vcm near 0.575 V and
+       cut the linear swing to 0.85 V peak differential.
+     - high
+     - The tail budget at the locked 50 mV of shift, and a swing budget of
+       1.0 V peak differential at every corner.
+     - ``opamp`` bench, ``tail_margin_mv``; the ``swing`` bench.
+   * - U3
+     - The weak nonlinearity sits in the input pairs, whose input grows as
+       f/GBW, so an in-band fit under-predicts the out-of-band IM3.
+     - high
+     - The tanh term at each opamp input in the model, and a transistor
+       two-tone run out of band.
+     - Not built yet: the next issue, IIP3 on the model, builds it.
+   * - U4
+     - Default tolerances would let the IM3 slope measure solver error.
+     - medium
+     - Tight tolerances, whole cycles, a DFT with a pytest on a known cubic.
+     - The ``swing`` bench uses them now (``tests/test_swing.py``); the
+       two-tone runs are built by the next issue.
+   * - U5
+     - A second section with the first section's Ri has 1.3 dB of lowpass
+       gain, and the first int1 then drives 2.5 kOhm.
+     - medium
+     - The second section's Ri equal to its Rw, and the DC-gain budget at
+       2.5 kOhm.
+     - Not built yet: the cascade issue builds it.
 
 What the runs have shown
 ------------------------
@@ -178,7 +258,9 @@ What the runs have shown
 The R entries below describe the first design (commit d584b2b), from its CI
 run and from ``make blocks`` and ``make r6-check`` on it. The D entries are
 from the second design, on the schematic unless they say extracted, from the
-runs named in the design notes and the README.
+runs named in the design notes and the README. The T and U entries are from
+the repaired and redrawn opamp (commit 6ea4255 and the CI run of commit
+acf3d4b, whose circuits are the same).
 
 R1
    The ``opamp`` bench reads a loaded GBW of 161 MHz at tt. ``function`` at
@@ -271,3 +353,38 @@ D6
    slow_cold and fast_hot and 2.4, 18.6 and 7.7 mV at the three crossings.
    The 30-sample ``startup`` run at tt (commit b500044) reads 21.2 to
    108.7 mV with a sigma of 20.7 mV, which is listed as an open item.
+
+T1, U2
+   With the input common mode 50 mV above vcm the ``opamp`` bench reads a
+   least tail margin of 139 mV at slow_cold and 119 mV at ss_cold_low
+   (schematic), against -101 and -111 mV before the repair (commit 2c4240e).
+   The pair keeps at least 108 mV above saturation, at ff_lowv_hot.
+
+T2
+   The bench's correction against 1 uA of current error at the stage-1
+   outputs is 7.2, 4.9 and 7.4 times today's at tt, slow_cold and fast_hot
+   and 4.1 times at ss_cold_low. ``cm_startup_mismatch`` holds every one of
+   its 90 samples within the locked 50 mV with the extracted opamp, and the
+   README gives the 3 sigma spreads at each corner and at ss_cold_low.
+
+T5
+   With the extracted opamp the ``swing`` bench reads THD of -84.5 dB or
+   less in both modes at slow_cold and at ss_cold_low, at 1.02 V peak
+   differential out; with the Miller switches still on ``zp`` it read
+   -55.8 dB at ss_cold_low (schematic, design notes).
+
+U1
+   ``loopgain`` runs 20 decks a corner side by side from a checked shared
+   operating point. The whole ``.ci/run`` on a clean clone takes under
+   10 minutes of wall time on 8 cores (README, run-time table).
+
+D3 on the repaired opamp
+   ``make r6-check`` at commit acf3d4b reads a common-mode margin of
+   27.7 degrees at tt with the CMFB compensation capacitors removed, against
+   75.2 degrees with them, so the probe sees the loss and the row fails
+   without them.
+
+T3, T4, U3, U4, U5
+   Not built yet. The IIP3 issue builds T3, T4, U3 and U4 (the ``swing``
+   bench already uses U4's tolerances and DFT test), and the cascade issue
+   builds U5.

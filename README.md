@@ -31,30 +31,32 @@ The opamp is drawn (`layout/opamp.py`, 217.8 x 182.4 um, 39,717 um2) and every
 row of `signoff/siamesebiquad.toml` simulates its extracted netlist in all
 four positions, with Magic's fingers merged into instances of the finger's
 width and a multiplier (`layout/merge_fingers.py`). The extracted column is
-`signoff run signoff/siamesebiquad.toml` at commit b7eac61 on this machine.
-The schematic column is `signoff sim` of `trimmed`, `loopgain` and `opamp`
-with `--schematic` on the sources of commit b500044, whose circuits are those
-of b7eac61; a row marked "not run" was not run on the schematic at those
-sources. The datasheet (`doc/datasheet.md`) gives every row with its corner.
+`signoff run signoff/siamesebiquad.toml` in the CI run of commit acf3d4b on a
+clean clone on this machine. The schematic column is `signoff sim` of
+`trimmed`, `loopgain` and `opamp` with `--schematic` on the sources of commit
+6ea4255, whose circuits are those of acf3d4b; a row marked "not run" was not
+run on the schematic. The datasheet (`doc/datasheet.md`) gives every row with
+its corner. Corners are listed as tt / slow_cold / fast_hot.
 
 | Row | Limit | Schematic | Extracted opamp | Bench |
 |---|---|---|---|---|
-| image attenuation, nominal code 14 | at least 30 dB | not run | 36.44 dB (tt) | `function` |
-| lowpass -3 dB frequency, nominal code 14 | 7.125 to 7.875 MHz | not run | 7.320 MHz (tt) | `function` |
-| trim code found by the search | | 13, 3, 28 | 13, 3, 27 | `trimmed` |
-| image attenuation after trim | at least 30 dB | 36.11 dB worst (fast_hot) | 36.08 dB worst (fast_hot) | `trimmed` |
-| image attenuation, 30 mismatch samples | at least 27 dB | not run | 35.28 dB worst (tt, sample 8) | `trimmed` |
-| lowpass -3 dB frequency after trim | 7.125 to 7.875 MHz | 7.32 to 7.56 MHz | 7.36 to 7.71 MHz | `trimmed` |
-| polyphase centre after trim | 1.9 to 2.1 MHz | 1.932 to 1.989 MHz | 1.932 to 2.017 MHz | `trimmed` |
-| search error | at most 1 LSB | 0.40 LSB (tt) | 0.46 LSB (slow_cold) | `trimmed` |
-| output offset I, Q (3 sigma, 30 samples) | at most 20 mV | not run | 8.07 mV, 10.45 mV | `offset` |
-| opamp loop phase margin | at least 55 deg | 69.4 deg (fast_hot) | 68.5 deg (fast_hot) | `loopgain` |
-| CMFB loop phase margin | at least 55 deg | 74.4 deg (slow_cold) | 73.6 deg (slow_cold) | `loopgain` |
-| opamp alone in int2, polyphase (own row) | at least 55 deg | | 68.5 deg (fast_hot, `signoff/opamp.toml` run at b7eac61) | `opamp_loop` |
-| output common-mode error after start-up | at most 50 mV | 14.6 mV (tt only) | 15.7 mV (tt) | `startup` |
-| power, both channels | at most 16 mW | not run | 11.24 mW | `power` |
-| input-referred noise (stretch) | at most 150 uV | not run | 119.7 uV | `noise` |
-| model against transistors, image | at most 1.5 dB | | 0.18 dB worst (slow_cold) | `model` |
+| image attenuation, nominal code 14 | at least 30 dB | not run | 36.38 dB (tt) | `function` |
+| lowpass -3 dB frequency, nominal code 14 | 7.125 to 7.875 MHz | not run | 7.260 MHz (tt) | `function` |
+| trim code found by the search | | 13 / 3 / 29 | 13 / 2 / 28 | `trimmed` |
+| image attenuation after trim | at least 30 dB | 36.11 dB worst (tt) | 36.08 dB worst (slow_cold) | `trimmed` |
+| image attenuation, 30 mismatch samples | at least 27 dB | not run | 35.37 dB worst (tt, sample 2) | `trimmed` |
+| lowpass -3 dB frequency after trim | 7.125 to 7.875 MHz | 7.25 to 7.40 MHz | 7.40 to 7.54 MHz | `trimmed` |
+| polyphase centre after trim | 1.9 to 2.1 MHz | 1.928 to 1.961 MHz | 1.956 to 1.988 MHz | `trimmed` |
+| search error | at most 1 LSB | 0.44 LSB (tt) | 0.40 LSB (slow_cold) | `trimmed` |
+| output offset I, Q (3 sigma, 30 samples) | at most 20 mV | not run | 15.70 mV, 13.59 mV | `offset` |
+| opamp loop phase margin | at least 55 deg | 77.6 deg (fast_hot) | 75.7 deg (fast_hot) | `loopgain` |
+| CMFB loop phase margin | at least 55 deg | 69.6 deg (fast_hot) | 69.7 deg (fast_hot) | `loopgain` |
+| opamp alone in int2, polyphase (own row) | at least 55 deg | | 69.7 deg (fast_hot, `signoff/opamp.toml` in the same CI run) | `opamp_loop` |
+| output common-mode error after start-up | at most 50 mV | not run | 3.40 mV (tt) | `startup` |
+| the same, 30 mismatch samples at each corner (own row) | at most 50 mV | not run | 18.96 mV (tt, sample 1) | `cm_mismatch` |
+| power, both channels | at most 16 mW | not run | 11.28 mW | `power` |
+| input-referred noise (stretch) | at most 150 uV | not run | 117.6 uV | `noise` |
+| model against transistors, image | at most 1.5 dB | | 0.23 dB worst (slow_cold) | `model` |
 
 Image figures are the worse of outI and outQ, and the lowpass corner and
 polyphase centre are read from the channel farther from its target. The
@@ -63,43 +65,74 @@ block simulations at the corner, with the transistors at the code their own
 search finds. The model's lowpass corner and polyphase centre run about 3%
 below the transistors' (design notes).
 
-At the crossings of `signoff/crossings.toml` (run at commit b7eac61,
-extracted opamp) the search finds codes 26, 31 (saturated, 3.39 LSB short) and
-0 (saturated, 1.58 LSB short) at ff_lowv_hot, ss_cold_low and ff_hot_high, with
-the lowpass corner at 7.82, 7.80 and 7.39 MHz, the polyphase centre at 2.043,
-2.057 and 1.924 MHz, loop margins of 63.4 degrees or more, common-mode margins
-of 63.4 degrees or more and a common-mode error of 18.6 mV or less. The rows
+At the crossings of `signoff/crossings.toml` (the same CI run, extracted
+opamp) the search finds codes 27, 31 (saturated, 2.56 LSB short) and 0
+(saturated, 0.72 LSB) at ff_lowv_hot, ss_cold_low and ff_hot_high, with the
+lowpass corner at 7.65, 7.73 and 7.29 MHz, the polyphase centre at 2.012,
+2.051 and 1.923 MHz, loop margins of 77.6 degrees or more, common-mode margins
+of 70.2 degrees or more and a common-mode error of 3.3 mV or less. The rows
 not met and the parts not built yet are in `signoff/pending`, which CI prints.
 
 Schematic and extracted opamp side by side at the three corners:
 
 | Figure | Schematic tt / slow_cold / fast_hot | Extracted tt / slow_cold / fast_hot |
 |---|---|---|
-| loaded GBW after trim (MHz) | 138.7 / 148.0 / 123.1 | 128.8 / 138.1 / 115.4 |
-| opamp DC gain, 3 kOhm load (dB) | 70.0 / 76.3 / 61.9 | 70.0 / 76.3 / 62.1 |
-| loop_pm (deg) | 72.5 / 75.5 / 69.4 | 71.2 / 74.2 / 68.5 |
-| cm_loop_pm (deg) | 78.6 / 74.4 / 76.8 | 79.1 / 73.6 / 77.2 |
-| image after trim (dB) | 36.16 / 36.24 / 36.11 | 36.26 / 36.34 / 36.08 |
-| lp_f3db after trim (MHz) | 7.426 / 7.324 / 7.563 | 7.458 / 7.357 / 7.706 |
-| pp_centre after trim (MHz) | 1.958 / 1.932 / 1.989 | 1.957 / 1.932 / 2.017 |
+| loaded GBW after trim (MHz) | 137.0 / 141.8 / 126.4 | 127.7 / 135.7 / 118.9 |
+| opamp DC gain, 3 kOhm load (dB) | 69.3 / 72.0 / 65.0 | 69.3 / 72.0 / 65.1 |
+| loop_pm (deg) | 83.6 / 88.6 / 77.6 | 81.0 / 85.1 / 75.7 |
+| cm_loop_pm (deg) | 75.5 / 80.7 / 69.6 | 75.2 / 80.2 / 69.7 |
+| image after trim (dB) | 36.11 / 36.20 / 36.15 | 36.21 / 36.08 / 36.12 |
+| lp_f3db after trim (MHz) | 7.372 / 7.254 / 7.404 | 7.396 / 7.454 / 7.537 |
+| pp_centre after trim (MHz) | 1.956 / 1.928 / 1.961 | 1.956 / 1.973 / 1.988 |
 
 The schematic GBW and DC gain are from the `opamp` bench at the code each
-corner trims to (13, 3 and 28); the extracted ones are printed by the `model`
-bench from `benches/model_blocks.sp` with the int1 lowpass load at the
-extracted run's codes (13, 3 and 27). The opamp's wiring capacitance is
-2456 fF in all (`signoff run signoff/opamp.toml`, pex figure).
+corner trims to on the schematic (13, 3 and 29); the extracted ones are
+printed by the `model` bench from `benches/model_blocks.sp` with the int1
+lowpass load at the extracted run's codes (13, 2 and 28). The opamp's wiring
+capacitance is 2299 fF in all (`signoff run signoff/opamp.toml`, pex figure).
 
 Records too long for CI use the model: `make model-records` writes
-`doc/model_records.md` (commit b7eac61). 1000 mismatch samples at tt, each
-trimmed by the search on itself, give 100% yield against both 27 and 30 dB
-(worst 35.38 dB). Over the whole code range the untrimmed image falls to
-31.6, 23.2 and 25.9 dB at tt, slow_cold and fast_hot at the far ends of the
-array.
+`doc/model_records.md`. Its figures are from commit b7eac61, with the opamp
+before this repair, and have not been made again since. 1000 mismatch samples
+at tt, each trimmed by the search on itself, gave 100% yield against both 27
+and 30 dB (worst 35.38 dB).
+
+### Common mode and tail headroom
+
+The opamp's common-mode loop corrects a current error between its tails and
+its loads through a lightly degenerated low-Vt error amplifier. The `opamp`
+bench (schematic, commit 6ea4255, `make blocks` and the same bench from
+`signoff/crossings.toml`) injects 1 uA into both stage-1 outputs and reads
+the output shift, and it reads each tail's Vsd - Vdsat with the input common
+mode 50 mV above vcm:
+
+| Figure | tt | slow_cold | fast_hot | ss_cold_low | Before the repair (commit 2c4240e) |
+|---|---|---|---|---|---|
+| output shift for 1 uA (mV) | -1.86 | -1.93 | -1.85 | -1.59 | -13.46, -9.48, -13.78, -6.57 |
+| correction against commit 2c4240e | 7.2x | 4.9x | 7.4x | 4.1x | |
+| least tail margin, input 50 mV high (mV) | 325 | 139 | 484 | 119 | 202, -101, 417, -111 |
+| DC gain, 3 kOhm loads (dB) | 69.3 | 72.0 | 65.0 | 71.5 | 70.0, 76.3, 61.9, 75.8 |
+
+The input pair keeps at least 108 mV above saturation at every corner and
+crossing (ff_lowv_hot is the least). Over mismatch, the output common-mode
+error of each opamp (the `cm_mismatch` bench, extracted opamp, 30 samples,
+one opamp's figure against the sample's vcm) spreads as follows:
+
+| Corner | Worst sample of the four opamps | 3 sigma of one opamp, worst position | Mean | Run |
+|---|---|---|---|---|
+| tt | 18.96 mV | 16.1 mV | 2.6 mV | `cm_startup_mismatch` in the CI run of acf3d4b |
+| slow_cold | 18.79 mV | 16.2 mV | 2.3 mV | the same |
+| fast_hot | 18.79 mV | 16.6 mV | 2.1 mV | the same |
+| ss_cold_low | 18.37 mV | 15.9 mV | 2.2 mV | `make cm-mismatch-crossing` at commit acf3d4b |
+
+Every sample holds the locked 50 mV and each 3 sigma spread the plan's
+25 mV. Before the repair one 30-sample run at tt read 21.2 to 108.7 mV
+(commit b500044).
 
 ## Planted faults
 
 Each fault is a patch in `tests/faults/` that signoff applies to a copy of the
-project; each must fail the check named, and in the runs at commit b7eac61
+project; each must fail the check named, and in the CI run of commit acf3d4b
 each did.
 
 | Patch | Slip | Caught by |
@@ -109,7 +142,8 @@ each did.
 | `miller_switch_short.patch` | the riser of each Miller bit's switch gate stops on the complement's trunk in the layout | LVS of `signoff/opamp.toml` |
 
 The `cf_fixed_ff` figures are from `benches/model_blocks.sp` run at tt with
-the extracted opamp, with and without the patch, outside signoff.
+the extracted opamp of an earlier design (commit b7eac61), with and without
+the patch, outside signoff.
 
 ## Full-swing distortion
 
@@ -133,59 +167,59 @@ gain run's operating point, found at the default tolerances, is written as
 `.nodeset` lines for the tight run, and a tight run that still falls back is
 refused.
 
-Figures on the schematic at commit bb3e3a8 (`signoff sim ... swing
---schematic`), the worse of outI and outQ, which agree within 0.01 dB:
+With the drawn opamp extracted in all four positions (`signoff sim ... swing
+--samples 0` at slow_cold and, from `signoff/crossings.toml`, at ss_cold_low,
+commit acf3d4b, as `make blocks` runs them), the worse of outI and outQ:
 
 | Corner | Code | Polyphase, +2 MHz | Lowpass, 1 MHz | Output, pp / lp | Wall time |
 |---|---|---|---|---|---|
-| slow_cold | 3 | -83.50 dB | -84.34 dB | 1.021 / 1.020 V | 2 min 56 s |
-| ss_cold_low (crossings) | 31, saturated | -82.26 dB | -82.83 dB | 1.021 / 1.020 V | 2 min 45 s |
+| slow_cold | 2 | -84.63 dB | -85.34 dB | 1.021 / 1.020 V | 1 min 54 s |
+| ss_cold_low (crossings) | 31, saturated | -85.00 dB | -84.49 dB | 1.021 / 1.020 V | 2 min 0 s |
 
-With the maximum step halved (`SWING_MAX_STEP_NS=0.5`, which can only make
-the step finer) the ss_cold_low figures are again -82.26 and -82.83 dB, and
-with the old Miller wiring again -55.80 and -59.01 dB (design notes). The
-distortion is odd (HD2 below -140 dB) and rises much faster than the square of
-the level. At 1.02 V the single-ended outputs come down to 0.116 V at
-ss_cold_low and 0.130 V at slow_cold, near the 0.15 V that the NMOS output
-stages need. The bench's polyphase deck at ss_cold_low, run by hand with its
-drive scaled to 0.86 V peak differential out, reads -92.5 dB (HD3 -93.8 dB).
+On the schematic of commit bb3e3a8, which had the turned Miller arrays but
+the earlier standard-Vt devices, the same bench read -83.50 and -84.34 dB at slow_cold and
+-82.26 and -82.83 dB at ss_cold_low, and again the same at ss_cold_low with the
+maximum step halved (`SWING_MAX_STEP_NS=0.5`). With the Miller switches still
+on `zp` it read -55.80 and -59.01 dB at ss_cold_low (design notes). The distortion left
+is odd and rises much faster than the square of the level: at 1.02 V the
+single-ended outputs come down to about 0.12 V at the cold corners, near the
+0.15 V that the NMOS output stages need.
 
 ## Run time
 
-Measured on this machine (8 cores), one ngspice thread a run. The two
-single-transient figures are from development runs of an earlier session on
-the opamp of that time, whose outputs were not kept; the others are from the
-runs at commit b7eac61 named above.
+The whole of `.ci/run` on a clean clone of commit acf3d4b, alone on this
+machine (8 cores) with an empty HOME, took 8 min 59 s of wall time and
+62.2 min of CPU time (`/usr/bin/time -v`). `make signoff` writes each
+configuration's share to `build/run-times.txt`:
+
+| Configuration | Wall | CPU (user and system of its runs) |
+|---|---|---|
+| `signoff/siamesebiquad.toml` (spec check 353 s, planted faults 47 s) | 401 s | 48.4 min |
+| `signoff/crossings.toml` | 110 s | 12.2 min |
+| `signoff/opamp.toml` | 20 s | 1.4 min |
+
+The rest, about 8 s, is the unit tests and the layout with its extraction.
+Two cores would need at least 31 min, half the CPU time. The CI run before
+this repair (commit 3cc4fdf) took 25 min 20 s with 112.7 min of CPU time,
+when `loopgain` ran its four decks one after another at each corner. It now
+runs 20 decks a corner, up to eight at once, from one checked operating point
+a mode and code, and stands first in both of its configurations.
+
+Other runs, one ngspice thread each:
 
 | Run | Time |
 |---|---|
-| one trim transient with the schematic opamp | 10 s CPU |
-| one trim transient with Magic's netlist, fingers unmerged | 100 s CPU |
-| `signoff run signoff/siamesebiquad.toml`, spec check, alone on the machine | 825 s |
-| the same run's planted faults (two) | 139 s |
-| `make model-records` (three corners, 1000 samples at tt), after the layout | 30 s |
-| `signoff sim signoff/siamesebiquad.toml loopgain --corner slow_cold --samples 0`, four decks one after another (commit 2c4240e) | 7 min 23 s, 445 s CPU |
-| the same, one deck a position side by side from a shared operating point (two runs) | 42 s and 60 s, 206 s and 218 s CPU |
-| `swing` bench, one corner, schematic, commit bb3e3a8: trim search, then both modes side by side | 2 min 45 s to 2 min 56 s |
-| one `swing` tone transient (10 us, 1 ns step), schematic, commit bb3e3a8 | 72 to 97 s |
+| one trim transient with the schematic opamp (an earlier session's opamp) | 10 s CPU |
+| one trim transient with Magic's netlist, fingers unmerged (the same) | 100 s CPU |
+| `signoff sim signoff/siamesebiquad.toml loopgain --corner slow_cold --samples 0`, four decks one after another (commit 2c4240e, other runs beside it) | 7 min 23 s, 445 s CPU |
+| the same, one deck a position side by side (commit d47a197, other runs beside it) | 42 s and 60 s, 206 s and 218 s CPU |
+| `swing` bench, one corner, extracted opamp (commit acf3d4b, two runs side by side) | 1 min 54 s and 2 min 0 s |
+| one `swing` tone transient (10 us, 1 ns step), schematic (commit bb3e3a8) | 72 to 97 s |
+| `make cm-mismatch-crossing`, 30 samples (timed at commit 2a167cc, the same opamp but for its cascodes and loads) | 16 s, 1.5 min CPU |
 
 Magic's netlist has about 470 MOS fingers and 600 capacitors an opamp, and each
 ngspice run then needs 1.9 GB; the merge brings the MOS to 54 instances an
 opamp.
-
-The whole of `.ci/run` on a clean clone of commit 3cc4fdf took 25 min 20 s on
-8 cores, with 112.7 min of CPU time. Two cores would need at least 56 min,
-half the CPU time. The macro's spec check dominates (1019 s in that run): the
-trim search with its 30 mismatch samples, and the `loopgain` runs, which then
-went one after another at each corner. The crossings took 325 s, the macro's
-planted faults 109 s and the opamp's configuration about a minute.
-
-`loopgain` now runs 20 decks at each corner, up to eight at once, and stands
-first in both of its configurations. The two `loopgain` rows in the table
-above are single runs made while other work ran ngspice on the same machine
-(up to eight runs beside the old one for part of its time, two and five
-beside the new ones), so they are indicative only. No CI run has been timed with the
-change yet.
 
 ## Using it
 
@@ -204,11 +238,14 @@ configuration in `signoff/` (the macro, the crossings and the drawn opamp).
 `make bench BENCH=loopgain CORNER=tt` runs one bench at one corner while
 designing, and `make crossing BENCH=trimmed CORNER=ss_cold_low` the same at a
 crossing. `make layout` draws the opamp and extracts it, and `make layout-png`
-redraws `doc/opamp_layout.png` from it. `make blocks` runs the block benches that no row uses (`opamp`,
-`switches`, `integrator`, and `swing` at slow_cold and at the ss_cold_low crossing), and `make r6-check` runs `loopgain` at tt on a copy
-whose CMFB compensation is removed from the schematic and the layout. On the
-extracted opamp that copy reads 62.5 degrees of common-mode margin against
-79.1 with the compensation (commit b500044), so the row still holds there.
+redraws `doc/opamp_layout.png` from it. `make blocks` runs the block benches
+that no row uses (`opamp`, `switches`, `integrator`, and `swing` at slow_cold
+and at the ss_cold_low crossing), and `make cm-mismatch-crossing` runs the 30
+mismatch samples of `cm_mismatch` at ss_cold_low. `make r6-check` runs
+`loopgain` at tt on a copy whose CMFB compensation is removed from the
+schematic and the layout. At commit acf3d4b that copy reads 27.7 degrees of
+common-mode margin at tt against 75.2 with the compensation, so the row fails
+without it and the target ends in an error.
 `make model-records` writes the model's long records to
 `doc/model_records.md`, and `make datasheet RUN="name of the run"` makes the
 datasheet's table and plots from the last sign-off runs in `build/signoff/`.
