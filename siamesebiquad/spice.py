@@ -31,6 +31,13 @@ def spiceinit(folder):
         f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
 
 
+def bench_setup():
+    """A command bench's folder, header, netlist and supply from signoff, with its spiceinit."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    spiceinit(folder)
+    return folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
+
+
 def run(deck_path, folder, timeout_s=600):
     deck = Path(deck_path).resolve()
     work = Path(folder)

@@ -12,7 +12,7 @@ from pathlib import Path
 from .distortion import COUNTED, thd
 from .errors import MeasurementError, SimulationError, TrimError
 from .measure import check_capture
-from .spice import read_wrdata, run, spiceinit
+from .spice import bench_setup, read_wrdata, run, spiceinit
 from .trimmed import trim_search
 
 
@@ -188,11 +188,7 @@ def run_case(case, folder, header, netlist, vdd, code, step):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    spiceinit(folder)
+    folder, header, netlist, vdd = bench_setup()
     try:
         step = max_step()
         trimmed = trim_search(folder, header, netlist, vdd)

@@ -1,14 +1,12 @@
 """Tester trim search by transient at one corner, then the filter figures at the found code."""
 
-import os
 import re
 import sys
-from pathlib import Path
 
 from .errors import MeasurementError, SimulationError, TrimError
 from .figures import filter_figures, report
 from .measure import tone_lag
-from .spice import ROOT, read_wrdata, run, spiceinit
+from .spice import ROOT, bench_setup, read_wrdata, run, spiceinit
 from .trim import search
 
 TONE_HZ = 7.5e6
@@ -66,11 +64,7 @@ def trim_and_sweep(folder, header, netlist, vdd):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    spiceinit(folder)
+    folder, header, netlist, vdd = bench_setup()
     try:
         result, figures, missing = trim_and_sweep(folder, header, netlist, vdd)
     except (MeasurementError, SimulationError, TrimError) as error:
