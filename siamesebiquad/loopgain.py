@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from .errors import MeasurementError, SimulationError
-from .spice import ROOT, read_wrdata, run, spiceinit
+from .spice import ROOT, nodeset_text, read_nodes, read_wrdata, run_steady, spiceinit
 
 POSITIONS = {"int1i": "xdut.xchi.xint1", "int2i": "xdut.xchi.xint2",
              "int1q": "xdut.xchq.xint1", "int2q": "xdut.xchq.xint2"}
@@ -28,7 +28,6 @@ JOBS = min(8, os.cpu_count() or 1)
 # A converged operating point repeats within ngspice's reltol (1e-3) of a 1 V node, and wrnodev
 # rounds to six digits; another solution of the loops moves nodes by far more.
 OP_TOLERANCE_V = 1e-3
-NODE_LINE = re.compile(r"\.ic\s+v\((\S+?)\)\s*=\s*(\S+)", re.I)
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
           "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", re.I)
@@ -333,31 +332,6 @@ def phase_margin(freq, gain):
     return margins, rises
 
 
-def read_nodes(path):
-    """Node voltages as ngspice's wrnodev writes them (.ic lines)."""
-    source = Path(path)
-    if not source.is_file():
-        raise MeasurementError(f"operating point file {source} does not exist")
-    voltages = {}
-    for number, line in enumerate(source.read_text(errors="replace").splitlines(), start=1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        match = NODE_LINE.fullmatch(stripped)
-        if not match:
-            raise MeasurementError(f"{source} line {number} is not a node voltage: {stripped!r}")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise MeasurementError(f"{source} line {number} holds a voltage that is not a number: {stripped!r}") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"{source} line {number} holds a voltage that is not finite: {stripped!r}")
-        voltages[match.group(1).lower()] = value
-    if not voltages:
-        raise MeasurementError(f"{source} holds no node voltage")
-    return voltages
-
-
 def check_operating_point(found, reference):
     """A probe deck must sit at the operating point that its case found from scratch."""
     if set(found) != set(reference):
@@ -370,25 +344,16 @@ def check_operating_point(found, reference):
             f"{reference[node]:.6g} V, so the nodeset led to another solution")
 
 
-def run_checked(deck):
-    # A failed operating point becomes a transient one, which leaves the loops in any state.
-    text = run(deck, deck.parent)
-    if re.search(r"transient op", text, re.I):
-        raise SimulationError(f"{deck.name}: the operating point fell back to a transient solution")
-
-
 def solve_operating_point(deck):
     """One case's operating point from scratch, written as the nodeset of its probe decks."""
-    run_checked(deck)
+    run_steady(deck, deck.parent)
     voltages = read_nodes(deck.parent / "op.ic")
-    (deck.parent / "nodeset.spice").write_text(
-        "* operating point of this case from scratch\n"
-        + "".join(f".nodeset v({node}) = {value!r}\n" for node, value in voltages.items()))
+    (deck.parent / "nodeset.spice").write_text(nodeset_text(voltages, "operating point of this case from scratch"))
     return voltages
 
 
 def measure_position(deck, reference):
-    run_checked(deck)
+    run_steady(deck, deck.parent)
     check_operating_point(read_nodes(deck.parent / "op_check.ic"), reference)
 
 

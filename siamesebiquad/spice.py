@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -29,6 +30,49 @@ def spiceinit(folder):
         "set ng_nomodcheck\n"
         "set ngbehavior=hsa\n"
         f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+
+
+NODE_LINE = re.compile(r"\.ic\s+v\((\S+?)\)\s*=\s*(\S+)", re.I)
+
+
+def run_steady(deck_path, folder, timeout_s=600):
+    """run, refusing a deck whose operating point fell back to a transient one.
+
+    That fallback is silent and leaves the loops in any state.
+    """
+    text = run(deck_path, folder, timeout_s)
+    if re.search(r"transient op", text, re.I):
+        raise SimulationError(f"{Path(deck_path).name}: the operating point fell back to a transient solution")
+    return text
+
+
+def read_nodes(path):
+    """Node voltages as ngspice's wrnodev writes them (.ic lines)."""
+    source = Path(path)
+    if not source.is_file():
+        raise MeasurementError(f"operating point file {source} does not exist")
+    voltages = {}
+    for number, line in enumerate(source.read_text(errors="replace").splitlines(), start=1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        match = NODE_LINE.fullmatch(stripped)
+        if not match:
+            raise MeasurementError(f"{source} line {number} is not a node voltage: {stripped!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasurementError(f"{source} line {number} holds a voltage that is not a number: {stripped!r}") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{source} line {number} holds a voltage that is not finite: {stripped!r}")
+        voltages[match.group(1).lower()] = value
+    if not voltages:
+        raise MeasurementError(f"{source} holds no node voltage")
+    return voltages
+
+
+def nodeset_text(voltages, title):
+    return f"* {title}\n" + "".join(f".nodeset v({node}) = {value!r}\n" for node, value in voltages.items())
 
 
 def bench_setup():

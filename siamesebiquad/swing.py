@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -12,7 +11,7 @@ from pathlib import Path
 from .distortion import COUNTED, thd
 from .errors import MeasurementError, SimulationError, TrimError
 from .measure import check_capture
-from .spice import bench_setup, read_wrdata, run, spiceinit
+from .spice import bench_setup, nodeset_text, read_nodes, read_wrdata, run_steady, spiceinit
 from .trimmed import trim_search
 
 
@@ -38,7 +37,6 @@ MAX_STEP_S = 1e-9
 TOLERANCES = "reltol=1e-6 vntol=1e-9 abstol=1e-15"
 CHANNELS = ("i", "q")
 VECTORS = ["in_i", "out_i", "outp_i", "outn_i", "in_q", "out_q", "outp_q", "outn_q"]
-PRINTED = re.compile(r"^\s*(\S+) = (\S+)\s*$")
 
 
 def max_step():
@@ -81,7 +79,7 @@ vqn inqn_s cm dc 0 ac 0.5 90
 set wr_singlescale
 set wr_vecnames
 op
-print all > operating_point.txt
+wrnodev op.ic
 save outip outin outqp outqn
 ac lin 1 {case.freq:g} {case.freq:g}
 let hi = v(outip) - v(outin)
@@ -127,25 +125,6 @@ wrdata swing {' '.join(VECTORS)}
 """
 
 
-def nodeset(printed):
-    """.nodeset lines from the node voltages of 'print all' (device-internal vectors left out)."""
-    lines = []
-    for line in printed.splitlines():
-        match = PRINTED.match(line)
-        if not match or "#" in match[1]:
-            continue
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise SimulationError(f"operating point line {line.strip()!r} holds no number") from None
-        if not math.isfinite(value):
-            raise SimulationError(f"operating point line {line.strip()!r} is not finite")
-        lines.append(f".nodeset v({match[1]})={match[2]}")
-    if not lines:
-        raise SimulationError("the gain run printed no node voltage for the operating point")
-    return "\n".join(lines) + "\n"
-
-
 def run_case(case, folder, header, netlist, vdd, code, step):
     work = folder / case.name
     work.mkdir(exist_ok=True)
@@ -155,23 +134,19 @@ def run_case(case, folder, header, netlist, vdd, code, step):
     # gain at the tone sets the drive
     deck = work / "gain.sp"
     deck.write_text(gain_deck(case, header, netlist, code))
-    run(deck, work)
+    run_steady(deck, work)
     gains = read_wrdata(work / "gain", ["hi", "hq"], complex_data=True)
     smallest = min(abs(complex(gains["hi"][0])), abs(complex(gains["hq"][0])))
     if not smallest > 0:
         raise MeasurementError(f"{case.name}: the filter has no gain at {case.freq:g} Hz")
     drive = DRIVE_MARGIN * TARGET_V / smallest
-    (work / "nodeset.spice").write_text(nodeset((work / "operating_point.txt").read_text(errors="replace")))
+    (work / "nodeset.spice").write_text(nodeset_text(read_nodes(work / "op.ic"), "operating point of the gain run"))
     middle = time.monotonic()
 
     # tone at full swing
     deck = work / "swing.sp"
     deck.write_text(tone_deck(case, header, netlist, code, drive, step))
-    log = run(deck, work)
-
-    # A failed operating point becomes a pseudo-transient one and leaves the loops in any state.
-    if "transient op started" in log.lower():
-        raise SimulationError(f"{case.name}: the operating point of the tone run did not converge at {TOLERANCES}")
+    run_steady(deck, work)
     data = read_wrdata(work / "swing", VECTORS)
     result = {"drive": drive, "gain": smallest, "seconds": (middle - started, time.monotonic() - middle)}
     for channel in CHANNELS:

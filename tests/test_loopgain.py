@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from siamesebiquad import loopgain
+from siamesebiquad import loopgain, spice
 from siamesebiquad.errors import MeasurementError, SimulationError
 from siamesebiquad.loopgain import POSITIONS, SWEEPS, deck_text, loop_gain, phase_margin, probe_opamp, run_decks, tian
 from siamesebiquad.spice import ROOT
@@ -184,7 +184,7 @@ def test_every_probe_deck_holds_one_position_with_both_sweeps():
 def fake_run(failing=(), transient=()):
     """Stands in for ngspice: writes the operating point that the deck asks for, from the case files."""
 
-    def run(deck, folder):
+    def run(deck, folder, timeout_s=600):
         if deck.stem in failing:
             raise SimulationError(f"ngspice on {deck.name} did not finish within 600 s")
         text = deck.read_text()
@@ -212,7 +212,7 @@ def decks(tmp_path, names):
 
 
 def test_run_decks_passes_decks_at_their_case_operating_point(monkeypatch, tmp_path):
-    monkeypatch.setattr(loopgain, "run", fake_run())
+    monkeypatch.setattr(spice, "run", fake_run())
     operating, probes = decks(tmp_path, {"lp_c0_op": ["lp_c0_int1i", "lp_c0_int2i"]})
     run_decks(operating, probes, jobs=2)
     nodeset = (tmp_path / "lp_c0_op" / "nodeset.spice").read_text()
@@ -220,14 +220,14 @@ def test_run_decks_passes_decks_at_their_case_operating_point(monkeypatch, tmp_p
 
 
 def test_run_decks_refuses_a_deck_at_another_operating_point(monkeypatch, tmp_path):
-    monkeypatch.setattr(loopgain, "run", fake_run())
+    monkeypatch.setattr(spice, "run", fake_run())
     operating, probes = decks(tmp_path, {"lp_c0_op": ["lp_c0_int1i", "lp_c0_other"]})
     with pytest.raises(SimulationError, match=r"1 of 3 decks failed: lp_c0_other: the operating point is 0\.0612043 V at xdut\.xchi\.xint1\.ap "):
         run_decks(operating, probes, jobs=2)
 
 
 def test_run_decks_names_every_failed_deck(monkeypatch, tmp_path):
-    monkeypatch.setattr(loopgain, "run", fake_run(failing=("pp_c0_op", "lp_c0_int2i"), transient=("lp_c0_int1q",)))
+    monkeypatch.setattr(spice, "run", fake_run(failing=("pp_c0_op", "lp_c0_int2i"), transient=("lp_c0_int1q",)))
     operating, probes = decks(tmp_path, {"lp_c0_op": ["lp_c0_int1i", "lp_c0_int2i", "lp_c0_int1q"],
                                          "pp_c0_op": ["pp_c0_int1i"]})
     with pytest.raises(SimulationError) as caught:

@@ -184,15 +184,6 @@ def test_missing_output_refused():
 
 # bench pieces
 
-def test_nodeset_from_printed_operating_point():
-    printed = "cm = 6.650000e-01\nxdut.xchi.xint1.sn = 6.64e-01\nm.xdut.xm1.msky#body = 1e-11\nv.xdut.v1#branch = 2e-6\n"
-    assert swing.nodeset(printed) == ".nodeset v(cm)=6.650000e-01\n.nodeset v(xdut.xchi.xint1.sn)=6.64e-01\n"
-    with pytest.raises(SimulationError, match="no number"):
-        swing.nodeset("cm = nothing\n")
-    with pytest.raises(SimulationError, match="no node voltage"):
-        swing.nodeset("Note: no vectors\n")
-
-
 def test_max_step_only_tightens(monkeypatch):
     monkeypatch.delenv("SWING_MAX_STEP_NS", raising=False)
     assert swing.max_step() == 1e-9
