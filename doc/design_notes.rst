@@ -437,12 +437,14 @@ Operating point at tight tolerances
    takes a pseudo-transient operating point. The ``swing`` bench writes the
    default-tolerance operating point of its gain run as ``.nodeset`` lines,
    from which the tight run converges directly, and refuses a tight run that
-   still falls back.
+   still falls back. ``loopgain`` shares the same path (``run_steady``,
+   ``read_nodes`` and ``nodeset_text`` in ``siamesebiquad/spice.py``).
 
 Harmonics above those fitted
    The first ``swing`` fit carried 15 harmonics and refused any capture whose
    misfit exceeded -90 dB of the tone. With the old Miller wiring, the odd
    harmonics reach the 11th within 12 dB of the 3rd, so the misfit read
-   -71 dB on a capture that was settled to -140 dB. The fit now carries 31
-   harmonics, THD counts 2 to 15, and settling is judged from the two halves
-   of the window instead.
+   -71 dB on a capture that was settled to -140 dB (schematic, ss_cold_low,
+   the first version of the bench, commit c82eced, old wiring). The fit now
+   carries 31 harmonics, THD counts 2 to 15, and settling is judged from the
+   two halves of the window instead.

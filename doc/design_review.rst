@@ -385,6 +385,7 @@ D3 on the repaired opamp
    without them.
 
 T3, T4, U3, U4, U5
-   Not built yet. The IIP3 issue builds T3, T4, U3 and U4 (the ``swing``
-   bench already uses U4's tolerances and DFT test), and the cascade issue
-   builds U5.
+   Not built yet, and listed in ``signoff/pending`` (``model_capacitance``,
+   ``trim_temperature``, ``iip3_model`` and ``cascade_biquad``). The IIP3
+   issue builds T3, T4, U3 and U4 (the ``swing`` bench already uses U4's
+   tolerances and DFT test), and the cascade issue builds U5.
