@@ -9,7 +9,7 @@
 
 * supplies and bias
 vdd vdd 0 {vdd}
-vcm vcm 0 {0.39*vdd}
+vcm vcm 0 {0.375*vdd}
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
 xbias ibias ib ib2 ib3 ib4 vdd 0 bias
@@ -61,11 +61,11 @@ cinn vinn innx 1e-18
 vsip inpx inp 0
 vsin innx inn 0
 
-.nodeset v(outp)={0.39*vdd} v(outn)={0.39*vdd} v(inp)={0.39*vdd} v(inn)={0.39*vdd}
+.nodeset v(outp)={0.375*vdd} v(outn)={0.375*vdd} v(inp)={0.375*vdd} v(inn)={0.375*vdd}
 
 * unit resistor, the lowpass input unit's length
 .param l_unit = 52.85
-vr rtop 0 {0.39*vdd}
+vr rtop 0 {0.375*vdd}
 xr rtop 0 0 sky130_fd_pr__res_high_po w=1.41 l={l_unit}
 
 * trim_cap at code 0 and code 31, both plates biased at vcm

@@ -2,7 +2,7 @@ opamp block testbench: one opamp in the lowpass int1 integrator loop, with its b
 
 * supplies and bias
 vdd vdd 0 {vdd}
-vcm vcm 0 {0.39*vdd}
+vcm vcm 0 {0.375*vdd}
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
 xbias ibias ib ib2 ib3 ib4 vdd 0 bias
@@ -44,8 +44,8 @@ itp 0 outp dc 0 ac 0
 itn 0 outn dc 0 ac 0
 
 * next-stage loads (altered to the polyphase int2 case later)
-rlp loadp vcm 3k
-rln loadn vcm 3k
+rlp loadp vcm 2.5k
+rln loadn vcm 2.5k
 clp loadp 0 1p
 cln loadn 0 1p
 xnextp vdd loadp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100.6 ps=100.6
@@ -88,7 +88,7 @@ vfcm fcm 0 dc 0 ac 0
 cfcm fcm xdut.cmfb 1e-18
 cavg xdut.avg 0 1e-18
 
-.nodeset v(outp)={0.39*vdd} v(outn)={0.39*vdd} v(inp)={0.39*vdd} v(inn)={0.39*vdd}
+.nodeset v(outp)={0.375*vdd} v(outn)={0.375*vdd} v(inp)={0.375*vdd} v(inn)={0.375*vdd}
 
 * start-up state: outputs and inputs at VDD, stage-1 outputs and cmfb at ground
 .ic v(outp)={vdd} v(outn)={vdd} v(inp)={vdd} v(inn)={vdd} v(xdut.d1p)=0 v(xdut.d1n)=0 v(xdut.cmfb)=0
@@ -101,9 +101,9 @@ op
 let idd_ma = 1e3*i(vidd)
 let stage1_cm_v = (v(xdut.d1p) + v(xdut.d1n))/2
 let cm_error_mv = 1e3*((v(outp) + v(outn))/2 - v(vcm))
-let iout_p_ua = 1e6*@m.xdut.xmoutp.msky130_fd_pr__nfet_01v8_lvt[id]
-let iout_n_ua = 1e6*@m.xdut.xmoutn.msky130_fd_pr__nfet_01v8_lvt[id]
-let pair_margin_mv = 1e3*(abs(@m.xdut.xminp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xminp.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let iout_p_ua = 1e6*@m.xdut.xmoutp.msky130_fd_pr__nfet_01v8[id]
+let iout_n_ua = 1e6*@m.xdut.xmoutn.msky130_fd_pr__nfet_01v8[id]
+let pair_margin_mv = 1e3*(abs(@m.xdut.xminp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xminp.msky130_fd_pr__pfet_01v8[vdsat]))
 print idd_ma stage1_cm_v cm_error_mv iout_p_ua iout_n_ua pair_margin_mv
 
 * correction against a current-ratio error: 1 uA more into both stage-1 outputs
@@ -125,6 +125,10 @@ let tail_margin_main_mv = 1e3*margin_tail
 let tail_margin_cma_mv = 1e3*margin_cma
 let tail_margin_cmb_mv = 1e3*margin_cmb
 let tail_margin_mv = 1e3*min(margin_tail, min(margin_cma, margin_cmb))
+let tail_vsd_mv = 1e3*abs(@m.xdut.xmtail.msky130_fd_pr__pfet_01v8[vds])
+let tail_vdsat_mv = 1e3*abs(@m.xdut.xmtail.msky130_fd_pr__pfet_01v8[vdsat])
+let pair_vsg_mv = 1e3*abs(@m.xdut.xminp.msky130_fd_pr__pfet_01v8[vgs])
+print tail_vsd_mv tail_vdsat_mv pair_vsg_mv
 print input_cm_shift_mv tail_margin_main_mv tail_margin_cma_mv tail_margin_cmb_mv tail_margin_mv
 
 * open-loop gain with the feedback network as load
@@ -195,8 +199,8 @@ foreach case lp pp
 end
 alter @rsp[resistance] = 2.1k
 alter @rsn[resistance] = 2.1k
-alter @rlp[resistance] = 3k
-alter @rln[resistance] = 3k
+alter @rlp[resistance] = 2.5k
+alter @rln[resistance] = 2.5k
 
 * common-mode loop gain, broken at cmfb: T = i(free)/i(no return) - 1
 alter @cfcm[capacitance] = 1

@@ -82,19 +82,20 @@ xmbias ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 p
 xmw nb ib ws vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=20 m=20 $ 20 fingers at 12 uA, deep weak inversion
 xrw vdd ws vss sky130_fd_pr__res_high_po w=1.41 l=46.04 $ 10.9 kOhm, 0.11 V at 12 uA
 xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 $ two 2 um fingers, 2 um long for mirror accuracy
-* The pb diode is two tail fingers at twice the current.
+* The pb diode is sixteen tail fingers at twice the current.
 xmnm pb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4 $ twice xmnb
-xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2 $ two tail fingers
+xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=16 m=16 $ sixteen tail fingers
 
 * tail
-xmtail tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=24 m=24 $ 24 fingers, 130 uA at tt
+* Wide and lightly run, so its Vdsat is near the weak-inversion floor (55 mV at 1.71 V, -40 C).
+xmtail tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=192 m=192 $ 192 fingers, 130 uA at tt
 
 * input pair
-* Low-Vt devices leave the tail 100 mV of headroom at 1.71 V and -40 C with the input 50 mV
-* above vcm. The well sits on vdd, so the body effect lifts the tail at fast_hot, where the
-* low-Vt pair would otherwise squeeze its own drain-source voltage under the cascodes.
-xminp c1p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=24 m=24 $ 240/0.5 per side in 24 fingers, weak inversion
-xminn c1n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=24 m=24 $ 240/0.5 per side in 24 fingers, weak inversion
+* Standard devices need about 0.85 V of Vsg at 1.71 V and -40 C. The minimum length, the well on
+* the common source and the lower vcm leave the tail 100 mV of headroom there with the input 50 mV
+* above vcm.
+xminp c1p inp tail tail sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=160 m=160 $ 1600/0.15 per side, weak inversion
+xminn c1n inn tail tail sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=160 m=160 $ 1600/0.15 per side, weak inversion
 
 * pair cascodes
 * The gates sit at vss. Each sits in its own well on its source, and its width keeps |Vgs| low,
@@ -104,12 +105,11 @@ xmcasn d1n vss c1n c1n sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58
 
 * stage-1 loads
 * Three cmfb diode units each, so the loads carry three times the error amplifier's current.
-* Low-Vt and 5.5 um fingers keep them in saturation under the low-Vt output devices at fast_hot.
-xmloadp d1p cmfb degp vss sky130_fd_pr__nfet_01v8_lvt w=5.5 l=1.0 ad=1.595 as=1.595 pd=11.58 ps=11.58 mult=6 m=6 $ three units of two 5.5 um fingers, 1 um keeps the cmfb pole above the common-mode crossover
+xmloadp d1p cmfb degp vss sky130_fd_pr__nfet_01v8 w=5.5 l=1.0 ad=1.595 as=1.595 pd=11.58 ps=11.58 mult=6 m=6 $ three units of two 5.5 um fingers, 1 um keeps the cmfb pole above the common-mode crossover
 xrdegp0 degp vss vss sky130_fd_pr__res_high_po w=1.41 l=14 $ unit, 3.4 kOhm; 0.2 V leaves the error amplifier range at ff_lowv_hot
 xrdegp1 degp vss vss sky130_fd_pr__res_high_po w=1.41 l=14
 xrdegp2 degp vss vss sky130_fd_pr__res_high_po w=1.41 l=14
-xmloadn d1n cmfb degn vss sky130_fd_pr__nfet_01v8_lvt w=5.5 l=1.0 ad=1.595 as=1.595 pd=11.58 ps=11.58 mult=6 m=6 $ three units of two 5.5 um fingers, 1 um keeps the cmfb pole above the common-mode crossover
+xmloadn d1n cmfb degn vss sky130_fd_pr__nfet_01v8 w=5.5 l=1.0 ad=1.595 as=1.595 pd=11.58 ps=11.58 mult=6 m=6 $ three units of two 5.5 um fingers, 1 um keeps the cmfb pole above the common-mode crossover
 xrdegn0 degn vss vss sky130_fd_pr__res_high_po w=1.41 l=14 $ unit, 3.4 kOhm; 0.2 V leaves the error amplifier range at ff_lowv_hot
 xrdegn1 degn vss vss sky130_fd_pr__res_high_po w=1.41 l=14
 xrdegn2 degn vss vss sky130_fd_pr__res_high_po w=1.41 l=14
@@ -122,8 +122,8 @@ xmbleedp d1p ib tail vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 xmbleedn d1n ib tail vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2 $ two 1 um fingers, opens when the pair is off
 
 * output stage
-xmoutp outp d1p vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=10 m=10 $ ten fingers, gm about 8 mS at 500 uA, 0.25 um for gain into 3 kOhm, low Vt for the stage-1 headroom
-xmoutn outn d1n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=10 m=10 $ ten fingers, gm about 8 mS at 500 uA, 0.25 um for gain into 3 kOhm, low Vt for the stage-1 headroom
+xmoutp outp d1p vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=20 m=20 $ twenty fingers hold the stage-1 outputs low enough for the cascodes at ff, 1.71 V, 85 C
+xmoutn outn d1n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=20 m=20 $ twenty fingers hold the stage-1 outputs low enough for the cascodes at ff, 1.71 V, 85 C
 xmsrcp outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=50 m=50 $ 50 fingers, 500 uA
 xmsrcn outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=50 m=50 $ 50 fingers, 500 uA
 
@@ -147,19 +147,19 @@ xccmn outn avg sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.3 pF
 * common-mode error amplifier
 * Two tails with a light degeneration between them. The loop's correction of a current error
 * between the tails and the loads is its gain, so the degeneration is small and the crossover is
-* set by the CMFB capacitors. Low-Vt devices with their well on vdd keep both the tails and the
-* pair in saturation from ss at -40 C to ff at 85 C. The tails follow the main tail's bias, and
-* 4.12 rather than 4 units centres the output common mode over the corners.
-xmcmtaila cmsa pb vdd vdd sky130_fd_pr__pfet_01v8 w=10.3 l=0.5 ad=2.987 as=2.987 pd=21.18 ps=21.18 mult=4 m=4 $ four fingers, 4.12 tail units
-xmcmtailb cmsb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10.3 l=0.5 ad=2.987 as=2.987 pd=21.18 ps=21.18 mult=4 m=4 $ four fingers, 4.12 tail units
+* set by the CMFB capacitors. Short pair devices, each in its own well on its source, keep the
+* tails in saturation at ss, 1.71 V, -40 C. The tails follow the main tail's bias, and 4.12 rather
+* than 4 units centres the output common mode over the corners.
+xmcmtaila cmsa pb vdd vdd sky130_fd_pr__pfet_01v8 w=10.3 l=0.5 ad=2.987 as=2.987 pd=21.18 ps=21.18 mult=32 m=32 $ 4.12 tail units, 32 fingers
+xmcmtailb cmsb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10.3 l=0.5 ad=2.987 as=2.987 pd=21.18 ps=21.18 mult=32 m=32 $ 4.12 tail units, 32 fingers
 xrcma cmsa cmsc vss sky130_fd_pr__res_high_po w=1.41 l=1 $ about 0.3 kOhm a half
 xrcmb cmsb cmsc vss sky130_fd_pr__res_high_po w=1.41 l=1
-xmcma cmfb avg cmsa vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=4 m=4 $ 40/0.5 in four fingers, near weak inversion
-xmcmb cmdum vcm cmsb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=4 m=4 $ 40/0.5 in four fingers, near weak inversion
+xmcma cmfb avg cmsa cmsa sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=32 m=32 $ 160/0.15 in 32 fingers, weak inversion
+xmcmb cmdum vcm cmsb cmsb sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=32 m=32 $ 160/0.15 in 32 fingers, weak inversion
 
 * cmfb diode, one load unit
-xmcmdiode cmfb cmfb degd vss sky130_fd_pr__nfet_01v8_lvt w=5.5 l=1.0 ad=1.595 as=1.595 pd=11.58 ps=11.58 mult=2 m=2 $ one load unit, two 5.5 um fingers
-xmcmdummy cmdum cmdum degu vss sky130_fd_pr__nfet_01v8_lvt w=5.5 l=1.0 ad=1.595 as=1.595 pd=11.58 ps=11.58 mult=2 m=2 $ balances the error amplifier
+xmcmdiode cmfb cmfb degd vss sky130_fd_pr__nfet_01v8 w=5.5 l=1.0 ad=1.595 as=1.595 pd=11.58 ps=11.58 mult=2 m=2 $ one load unit, two 5.5 um fingers
+xmcmdummy cmdum cmdum degu vss sky130_fd_pr__nfet_01v8 w=5.5 l=1.0 ad=1.595 as=1.595 pd=11.58 ps=11.58 mult=2 m=2 $ balances the error amplifier
 xrdegd degd vss vss sky130_fd_pr__res_high_po w=1.41 l=14 $ one load unit
 xrdegu degu vss vss sky130_fd_pr__res_high_po w=1.41 l=14 $ one load unit
 
