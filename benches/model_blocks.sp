@@ -36,9 +36,9 @@ rln outn vcm 3k
 clp outp 0 1p
 cln outn 0 1p
 cfp outp rzp {cf}
-rzp rzp sump 620
+rzp rzp sump 740
 cfn outn rzn {cf}
-rzn rzn sumn 620
+rzn rzn sumn 740
 rsp sump vcm 2.1k
 rsn sumn vcm 2.1k
 csp sump 0 0.3p

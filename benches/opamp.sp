@@ -104,7 +104,8 @@ let cm_error_mv = 1e3*((v(outp) + v(outn))/2 - v(vcm))
 let iout_p_ua = 1e6*@m.xdut.xmoutp.msky130_fd_pr__nfet_01v8[id]
 let iout_n_ua = 1e6*@m.xdut.xmoutn.msky130_fd_pr__nfet_01v8[id]
 let pair_margin_mv = 1e3*(abs(@m.xdut.xminp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xminp.msky130_fd_pr__pfet_01v8[vdsat]))
-print idd_ma stage1_cm_v cm_error_mv iout_p_ua iout_n_ua pair_margin_mv
+let out_vdsat_mv = 1e3*@m.xdut.xmoutp.msky130_fd_pr__nfet_01v8[vdsat]
+print idd_ma stage1_cm_v cm_error_mv iout_p_ua iout_n_ua pair_margin_mv out_vdsat_mv
 
 * correction against a current-ratio error: 1 uA more into both stage-1 outputs
 * DC sweeps start each point from the last, where a fresh operating point would not converge.

@@ -159,6 +159,8 @@ def run_case(case, folder, header, netlist, vdd, code, step):
                 f" short of {TARGET_V:g} V, with {drive:.4f} V in"
             )
         result[channel] = figures
+    window = data["scale"] >= case.settle_s
+    result["low"] = min(float(data[f"{side}_{channel}"][window].min()) for side in ("outp", "outn") for channel in CHANNELS)
     return result
 
 
@@ -184,6 +186,7 @@ def main():
         worst[case.name] = max(result[channel]["thd_db"] for channel in CHANNELS)
         print(f"thd_{case.name}_db = {worst[case.name]:.2f}")
         print(f"drive_{case.name}_v = {result['drive']:.4f}")
+        print(f"low_{case.name}_v = {result['low']:.4f}")
         for channel in CHANNELS:
             figures = result[channel]
             label = f"{case.name}_{channel}"
