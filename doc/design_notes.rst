@@ -195,6 +195,60 @@ Error amplifier of short low-Vt devices
    went into triode with 0.11 V across it, and the output common mode sat
    31 mV high there. At 0.5 um with its well on vdd it keeps 0.35 V.
 
+Opamp on the standard devices
+-----------------------------
+
+The low-Vt opamp met its rows, but its pair, loads, error amplifier and output
+devices were outside the specification's four devices, so it was re-sized on
+``nfet_01v8`` and ``pfet_01v8``.
+
+Plain swap to the standard devices
+   The same netlist with each low-Vt device swapped for its standard twin
+   reads a tail margin of -101.6 mV and an output common-mode error of
+   -164.5 mV at slow_cold (``opamp`` bench, as the design review records).
+   The standard PMOS needs about 0.85 V of Vsg at 1.71 V and -40 C even at
+   0.15 um, so the tail runs out of room long before the pair does.
+
+Tail headroom on the standard pair
+   A 1200/0.15 um pair with its well on the tail, tails four times as wide
+   and vcm at 0.39 VDD gave 76 and 60 mV of tail margin at slow_cold and
+   ss_cold_low with the input 50 mV high (``opamp`` bench, schematic, one run
+   each). Each of the levers the review named gained about what it predicted
+   at ss_cold_low: tails eight times as wide 13 mV (their Vdsat fell from 68
+   to 55 mV), vcm at 0.375 VDD 23 mV, a 1600 um pair 13 mV, tails sixteen
+   times as wide 8 mV more. We took the 1600/0.15 um pair, tails eight times
+   as wide and vcm at 3/8 of VDD, which read 124.9 and 110.8 mV. A vcm of
+   0.3704 VDD with the 1200 um pair gave 103.9 mV at ss_cold_low, too close,
+   and sixteen-fold tails cost more area than the wider pair. The
+   error-amplifier pair is 32 fingers of 5/0.15 um, each side in its own well
+   on its source, and its tails follow the main tail's width.
+
+Margins at ss_cold_low, code 0
+   The first ``loopgain`` run of the re-sized opamp read 53.8 degrees of
+   common-mode margin and 60.2 degrees of differential margin at
+   ss_cold_low, code 0, where the low-Vt opamp had about 75 and 79
+   (schematic). The schematic wrote every finger with its own drain and
+   source diffusion, twice what the drawn fingers share, and with the
+   1600 um pair that put about 0.8 pF on each cascode source. Its pole near
+   440 MHz cost about 18 degrees at the 141 MHz crossover. The fingers are
+   now written with the diffusion they share in the layout (the areas Magic
+   extracts), and the nulling resistors went from 800 Ohm to 1 kOhm. The
+   ``opamp`` bench at ss_cold_low, code 0, then read 64.2 and 70.3 degrees
+   against 58.9 and 62.2, and ``loopgain`` reads 65.1 and 62.2 degrees at
+   ss_cold_low and 69.1 and 68.9 degrees at fast_hot (schematic). Halving the
+   error-amplifier pair or raising its degeneration threefold also helped the
+   common-mode margin (3.5 and 2 degrees), but the first cost 25 mV of its
+   tails' headroom and the second some of the correction.
+
+Residual lag with the larger pair
+   With Rz at 620 Ohm the ``integrator`` bench read -12.2 mrad at code 14 at
+   tt, -22.4 at fast_hot and -2.1 at slow_cold, because the larger pair adds
+   input capacitance to each summing node. Rz is now 740 Ohm, which gives
+   -7.5, +3.7 and +16.7 mrad at codes 0, 14 and 31 at tt, +1.7 and +17.7 at
+   codes 0 and 14 at slow_cold and -10.0 and -1.6 at codes 14 and 31 at
+   fast_hot (schematic), so the codes each corner trims to are within the
+   10 mrad budget.
+
 Opamp, earlier entries
 ----------------------
 

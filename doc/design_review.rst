@@ -200,13 +200,13 @@ table say what each run has shown so far.
      - medium
      - Cf read into the bus through a 0 V source, each capacitance counted
        once.
-     - Not built yet: the next issue, IIP3 on the model, builds it.
+     - Not built yet, listed as ``model_capacitance`` in ``signoff/pending``.
    * - T4
      - The tester trims at one temperature, and no run shows that a part
        trimmed at 27 C stays within 5% over -40 to 85 C.
      - medium
      - A budget for trim at 27 C and operation at -40 and 85 C.
-     - Not built yet: the next issue builds ``make trim-temperature``.
+     - Not built yet, listed as ``trim_temperature`` in ``signoff/pending``.
    * - T5
      - The Miller arrays switched their bits on ``zp`` with NMOS switches,
        which open near the top of the swing.
@@ -237,20 +237,83 @@ table say what each run has shown so far.
      - high
      - The tanh term at each opamp input in the model, and a transistor
        two-tone run out of band.
-     - Not built yet: the next issue, IIP3 on the model, builds it.
+     - Not built yet, listed as ``iip3_model`` in ``signoff/pending``.
    * - U4
      - Default tolerances would let the IM3 slope measure solver error.
      - medium
      - Tight tolerances, whole cycles, a DFT with a pytest on a known cubic.
      - The ``swing`` bench uses them now (``tests/test_swing.py``); the
-       two-tone runs are built by the next issue.
+       two-tone runs are not built yet (``iip3_model``).
    * - U5
      - A second section with the first section's Ri has 1.3 dB of lowpass
        gain, and the first int1 then drives 2.5 kOhm.
      - medium
      - The second section's Ri equal to its Rw, and the DC-gain budget at
        2.5 kOhm.
-     - Not built yet: the cascade issue builds it.
+     - Not built yet, listed as ``cascade_biquad`` in ``signoff/pending``.
+   * - V1
+     - The low-Vt pair's threshold mismatch is about 1.9 times the standard
+       device's, which gives 1.41 mV of input offset an opamp, 16 mV of
+       output offset at 3 sigma in the pair and about 22 mV in the cascade.
+       The model types the standard coefficient and an old pair size.
+     - high
+     - Standard devices only, input offset sigma at most 1.0 mV an opamp,
+       the model's offset from the kit's coefficients and the drawn sizes.
+     - The ``lp_offset_i`` and ``lp_offset_q`` rows against the 11.4 mV
+       budget; ``make offset-split`` (recorded in the design notes). The
+       model's offset is not built yet (``model_offset`` in
+       ``signoff/pending``).
+   * - V2
+     - A part trimmed at 27 C at tt reads its polyphase centre near
+       1.892 MHz at 85 C, below 1.9 MHz.
+     - medium
+     - Centring within 1% after trim at tt, and rows for a trim at 27 C then
+       operation at -40 and 85 C.
+     - Not built yet, listed as ``trim_temperature`` in ``signoff/pending``.
+   * - V3
+     - Polyphase out-of-band tones on the wanted side put IM3 on the image
+       side, where the filter suppresses it, so IIP3 would read about 18 dB
+       too good.
+     - medium
+     - Out-of-band tones on the image side, and a model that refuses an IM3
+       bin outside the passband.
+     - Not built yet, listed as ``iip3_model`` in ``signoff/pending``.
+   * - W1
+     - On standard devices the tail has 72 to 81 mV of margin at
+       ss_cold_low with the input 50 mV high, against 100 mV.
+     - high
+     - A 1600/0.15 um pair with its well on the tail, tails eight times as
+       wide and vcm at 3/8 of VDD.
+     - ``opamp`` bench, ``tail_margin_mv`` at slow_cold and ss_cold_low.
+   * - W2
+     - Each way to close the last 20 to 30 mV costs swing, error-amplifier
+       range or noise.
+     - high
+     - vcm lowered to 3/8 of VDD, with the swing, the error amplifier and the
+       noise run again.
+     - ``swing`` at slow_cold, ss_cold_low and ff_lowv_hot (``make blocks``);
+       ``noise``; ``opamp`` bench at ff_lowv_hot.
+   * - W3
+     - With ten standard output fingers the DC gain at ff, 1.71 V, 85 C is
+       58.9 dB into 3 kOhm.
+     - medium
+     - Twenty output fingers, and the bench reads the gain into 2.5 kOhm.
+     - ``opamp`` bench, ``dc_gain_db`` at every corner and crossing.
+   * - W4
+     - A wider pair adds input capacitance, residual lag and a shift of the
+       frequencies after trim.
+     - medium
+     - The pair no wider than the tail budget needs, Rz and the summing
+       nodes redone for its capacitance.
+     - ``integrator`` residual lag at codes 0, 14 and 31; ``trimmed``.
+   * - W5
+     - The decks take each device's coefficient from the kit, but the model
+       types one that matches neither design.
+     - medium
+     - The model reads each device's coefficient and size from the kit and
+       the netlist.
+     - ``offset`` and ``cm_mismatch`` over 30 samples. The model's part is
+       not built yet (``model_offset`` in ``signoff/pending``).
 
 What the runs have shown
 ------------------------
@@ -386,6 +449,5 @@ D3 on the repaired opamp
 
 T3, T4, U3, U4, U5
    Not built yet, and listed in ``signoff/pending`` (``model_capacitance``,
-   ``trim_temperature``, ``iip3_model`` and ``cascade_biquad``). The IIP3
-   issue builds T3, T4, U3 and U4 (the ``swing`` bench already uses U4's
-   tolerances and DFT test), and the cascade issue builds U5.
+   ``trim_temperature``, ``iip3_model`` and ``cascade_biquad``). The
+   ``swing`` bench already uses U4's tolerances and DFT test.
