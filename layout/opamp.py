@@ -7,22 +7,22 @@ import sys
 import klayout.db as db
 
 # Schematic sizes from spice/opamp.spice: (w, l) in um, totals for one side
-BIAS = (40, 0.5)             # xmbias0 to 3, four 10 um fingers like the sources it mirrors to
+BIAS = (40, 0.5)             # xmbias, four 10 um fingers like the sources it mirrors to
 WEAK = (200, 0.5)            # xmw
-PB_DIODE = (20, 0.5)         # xmpb0, xmpb1, two 10 um fingers like the tails
-MIRROR = (4, 2)              # xmnb; xmnm0 and xmnm1 are two of it
-TAIL = (240, 0.5)            # xmtail0 to 3
-CM_TAIL = (41.2, 0.5)        # xmcmtaila, xmcmtailb
-OUTPUT_SOURCE = (500, 0.5)   # xmsrc[pn]0 to 9
-PAIR = (240, 0.5)            # xmin[pn], low Vt
+PB_DIODE = (160, 0.5)        # xmpb, sixteen 10 um fingers like the tails
+MIRROR = (4, 2)              # xmnb; xmnm is two of it
+TAIL = (1920, 0.5)           # xmtail
+CM_TAIL = (329.6, 0.5)       # xmcmtaila, xmcmtailb, 32 fingers of 10.3 um
+OUTPUT_SOURCE = (500, 0.5)   # xmsrc[pn]
+PAIR = (1600, 0.15)          # xmin[pn]
 BLEED = (2, 0.5)             # xmbleed[pn]
 CASCODE = (200, 0.3)         # xmcas[pn]
-LOAD = (11, 1.0)             # one unit of xmload[pn], xmcmdiode, xmcmdummy, low Vt
+LOAD = (11, 1.0)             # one unit of xmload[pn], xmcmdiode, xmcmdummy
 LOAD_UNITS = 3
-PB_RISER = -60.5             # x of the pb riser, clear of the ib riser at -58 and nb at -63
+PB_RISER = -60.5             # x of the pb riser, clear of the nb riser at -63
 LOAD_SLOT = 9.45             # row pitch of a load unit less 1 um, for the risers above it
-OUTPUT = (100, 0.25)         # xmout[pn], low Vt
-CM_PAIR = (40, 0.5)          # xmcma, xmcmb, low Vt
+OUTPUT = (200, 0.25)         # xmout[pn]
+CM_PAIR = (160, 0.15)        # xmcma, xmcmb, 32 fingers of 5 um
 RW_LENGTH = 46.04            # xrw
 RDEG_LENGTH, RDEG_COUNT = 14.0, 3   # xrdeg[pn]0 to 2; xrdegd, xrdegu are one each
 RZ_LENGTH = 2.26             # xrz[pn]
@@ -40,6 +40,7 @@ SWITCH_L = 0.15
 
 # Drawing choices
 FINGER = 10.0
+CM_FINGER = 5.0
 RAVG_SEGMENTS = 10
 RCM_SEGMENTS = 1
 RW_SEGMENTS = 2
@@ -72,7 +73,6 @@ LAYERS = {
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
-    "lvtn": (125, 44),
 }
 
 GRID = 0.005
@@ -96,7 +96,7 @@ DUMMY_CONTACT = -0.45    # lower edge of the dummy gate licon, 0.235 below a p+ 
 TAP = 0.41               # tap strip height, licon 0.17 with 0.12 on each side
 IMPLANT = 0.125
 NWELL = 0.18
-LVTN = 0.18             # lvtn past the diffusion, the gate enclosure
+WELL_GAP = 1.8           # diffusions in wells on different nets, 1.27 between the wells
 
 # res_high_po, w = 1.41
 RES_WIDTH = 1.41
@@ -175,7 +175,7 @@ def ntap(cell, x, y, length):
 
 # Transistors
 
-def fet(cell, kind, w, l, fingers, x=0.0, y=0.0, gate="g", drain="d", source="s", body=None, dummy=None, roles=False, tie=True, lvt=False):
+def fet(cell, kind, w, l, fingers, x=0.0, y=0.0, gate="g", drain="d", source="s", body=None, dummy=None, roles=False, tie=True):
     """Finger array with shared diffusion, lower left corner of the diffusion at (x, y).
 
     Returns {net: [(layer, DBox), ...]}: gate on a met1 bar above the array, source on a met1 bar
@@ -209,8 +209,6 @@ def fet(cell, kind, w, l, fingers, x=0.0, y=0.0, gate="g", drain="d", source="s"
     box(cell, "diff", x, y, x + length, y + w)
     implant = "nsdm" if kind == "nfet" else "psdm"
     box(cell, implant, x - IMPLANT, y - IMPLANT, x + length + IMPLANT, y + w + IMPLANT)
-    if lvt:
-        box(cell, "lvtn", x - LVTN, y - LVTN, x + length + LVTN, y + w + LVTN)
 
     # contact columns
     licons = count(w - 0.12, 0.17, 0.17)
@@ -296,14 +294,6 @@ def fet(cell, kind, w, l, fingers, x=0.0, y=0.0, gate="g", drain="d", source="s"
             box(cell, "met1", side, source_bar.bottom, side + 0.3, body_bar.top)
         bar(body, "met1", body_bar, "body")
     return by_role if roles else bars
-
-
-def nfet(cell, w, l, fingers=1, **nets):
-    return fet(cell, "nfet", w, l, fingers, **nets)
-
-
-def pfet(cell, w, l, fingers=1, body="vdd", **nets):
-    return fet(cell, "pfet", w, l, fingers, body=body, **nets)
 
 
 # res_high_po
@@ -400,6 +390,11 @@ def split(total, finger=FINGER):
 def span(l, fingers):
     """Diffusion length of a finger array with a dummy at each end."""
     return (fingers + 2) * (l + SD) + SD
+
+
+def column(x, j, l):
+    """x of contact column j of a finger array whose diffusion starts at x; odd columns are sources."""
+    return x + j * (l + SD) + SD / 2
 
 
 def extend(cell, terminal, x):
@@ -530,7 +525,8 @@ R_TOP = Y_R + max(RAVG_LENGTH / RAVG_SEGMENTS, RCM_LENGTH / RCM_SEGMENTS, RDEG_L
 Y_N = snap(R_TOP + 6.62)  # nfet row
 Y_C = Y_N + 16.0          # pair cascodes and common-mode pair
 Y_P = Y_N + 33.5          # input pair
-Y_T = Y_N + 50.5          # current sources
+Y_T = Y_N + 50.5          # tail, pb diode and bleeds
+Y_S = Y_T + 13.5          # error-amplifier tails and the devices on ib
 MILLER_X = -18.0 - MILLER_EDGE  # local origin of the p side Miller capacitor
 
 TRACKS = {
@@ -542,7 +538,7 @@ TRACKS = {
     # between nfets and cascodes
     "cmfb": Y_C - 4.5, "cmdum": Y_C - 3.5, "cmsa": Y_C - 2.5, "cmsb": Y_C - 1.5,
     # between cascodes and pair
-    "avg_c": Y_P - 5.9, "vcm": Y_P - 5.0, "cmsc": Y_P - 4.1, "c1p": Y_P - 3.2, "c1n": Y_P - 2.3, "tail": Y_P - 1.4,
+    "avg_c": Y_P - 5.9, "vcm": Y_P - 5.0, "c1p": Y_P - 3.2, "c1n": Y_P - 2.3, "tail": Y_P - 1.4,
     # between pair and current sources
     "ib": Y_T - 5.0, "inp": Y_T - 4.1, "inn": Y_T - 3.2, "pb": Y_T - 2.3, "nb": Y_T - 1.4, "ws": Y_T - 0.5,
 }
@@ -584,6 +580,47 @@ def strap(cell, drain, bar):
 def head_stop(head):
     """Riser stop in the middle of a resistor head, clear of the chain jumpers."""
     return (head.bottom + head.top) / 2, "met1"
+
+
+def pfet_row(cell, y, devices, centre=None):
+    """Arrays in one well on vdd, tops level at y + FINGER, placed outward from x = 0 with 1 um gaps.
+
+    Each device is (name, w, fingers, l, gate, drain, source), and a net given as a pair is the p
+    side's and the n side's. The centre device, if any, sits alone on the axis with sign 0. The
+    vdd sources meet on a rail below the row and the taps on a bar above it.
+    Returns {(name, sign): (x, length, terminals)}, the rail and the tap bar.
+    """
+    placed = {}
+
+    def place(name, w, fingers, l, gate, drain, source, x, sign):
+        nets = [net[sign > 0] if isinstance(net, tuple) else net for net in (gate, drain, source)]
+        device = fet(cell, "pfet", w, l, fingers, x, y + FINGER - w, gate=nets[0], drain=nets[1], source=nets[2],
+                     body="vdd", dummy=nets[2], roles=True, tie=False)
+        placed[name, sign] = (x, span(l, fingers), device)
+
+    edge = -0.5
+    if centre:
+        length = span(centre[3], centre[2])
+        place(*centre, -length / 2, 0)
+        edge = length / 2
+    rail_edge = edge
+    for name, w, fingers, l, gate, drain, source in devices:
+        length = span(l, fingers)
+        for sign in (-1, 1):
+            place(name, w, fingers, l, gate, drain, source, -edge - 1.0 - length if sign < 0 else edge + 1.0, sign)
+        edge += 1.0 + length
+        if source == "vdd":
+            rail_edge = edge
+
+    # rail, tap bar and well
+    # The rail reaches at least 0.3 um below a 10 um array's source bar, so that a riser's via
+    # lies inside it and leaves no met1 slot beside the source columns.
+    lowest = y + FINGER - max(device[1] for device in [centre] + devices if device)
+    rail = box(cell, "met1", -rail_edge, min(lowest, y - 0.3) + SOURCE_BAR[0], rail_edge, y + SOURCE_BAR[1])
+    tap = placed[next(iter(placed))][2]["body"][1]
+    tap_bar = box(cell, "met1", -edge, tap.bottom, edge, tap.top)
+    box(cell, "nwell", -edge - NWELL, lowest - NWELL, edge + NWELL, tap.top + 0.12 + NWELL)
+    return placed, rail, tap_bar
 
 
 def main(path="build/layout/opamp.gds"):
@@ -667,24 +704,26 @@ def main(path="build/layout/opamp.gds"):
     trunk(top, "cmsc", TRACKS["cmsc_r"], -28.535, 28.535)
 
     # nfet row: output devices outside, loads interleaved between them
-    ptap(top, -76.4, Y_N - 1.8, 127.6)
-    label(top, "vss", 0, Y_N - 1.8 + 0.205)
+    y_vss = Y_N - 1.8 + 0.205
+    ptap(top, -80.4, Y_N - 1.8, 135.3)
+    label(top, "vss", 0, y_vss)
     w, fingers = split(OUTPUT[0])
     length = span(OUTPUT[1], fingers)
+    outputs = {}
     for sign, side in ((-1, "p"), (1, "n")):
         x = -42.3 - length if sign < 0 else 42.3
-        out = fet(top, "nfet", w, OUTPUT[1], fingers, x, Y_N, gate=f"d1{side}", drain=f"out{side}", source="vss", dummy="vss", roles=True, lvt=True)
+        out = fet(top, "nfet", w, OUTPUT[1], fingers, x, Y_N, gate=f"d1{side}", drain=f"out{side}", source="vss", dummy="vss", roles=True)
         source = out["source"][1]
         box(top, "met1", source.left, Y_N - 1.8 + 0.1, source.right, source.bottom + 0.05)
         riser(top, f"d1{side}", sign * 47.4, [at(out["gate"]), (TRACKS[f"d1{side}"], "met4")])
-        riser(top, f"out{side}", sign * 45.6, [(Y_T + 5.0, "met2"), (TRACKS[f"out{side}"], "met4"), at(out["drain"]), (TRACKS[f"out{side}_r"], "met4")])
         trunk(top, f"out{side}", TRACKS[f"out{side}"], sign * 52.225, sign * 45.6)
+        outputs[side] = out
 
     # pb mirror from the weak-inversion branch, beyond the p side output device: the copy has
     # twice the diode's fingers, of the same 2 um width
     w, fingers = split(MIRROR[0], MIRROR[0] / 2)
     mirror = []
-    for x, drain, count in ((-76.03, "nb", fingers), (-65.58, "pb", 2 * fingers)):
+    for x, drain, count in ((-80.03, "nb", fingers), (-69.58, "pb", 2 * fingers)):
         device = fet(top, "nfet", w, MIRROR[1], count, x, Y_N, gate="nb", drain=drain, source="vss", dummy="vss", roles=True)
         source = device["source"][1]
         box(top, "met1", source.left, Y_N - 1.8 + 0.1, source.right, source.bottom + 0.05)
@@ -708,7 +747,7 @@ def main(path="build/layout/opamp.gds"):
     for k, kind in enumerate(LOAD_ORDER):
         gate, drain, source = load_nets[kind]
         x = -41.3 + 10.45 * k
-        unit = fet(top, "nfet", w, LOAD[1], fingers, x + inset, Y_N, gate=gate, drain=drain, source=source, dummy=source, roles=True, lvt=True)
+        unit = fet(top, "nfet", w, LOAD[1], fingers, x + inset, Y_N, gate=gate, drain=drain, source=source, dummy=source, roles=True)
         left = k < len(LOAD_ORDER) // 2
         x_source = x + (0.4 if left else length - 0.4)
         x_gate = x + (6.8 if left else length - 6.8)
@@ -724,178 +763,160 @@ def main(path="build/layout/opamp.gds"):
     for net, xs in sources.items():
         trunk(top, net, TRACKS[net], min(xs), max(xs))
 
-    # cascodes, each in its own well on its source
-    # The well tap meets the source on the c1 riser from the pair, so both sides are tied alike.
-    w, fingers = split(CASCODE[0])
-    length = span(CASCODE[1], fingers)
-    cascodes = {}
-    for sign, side in ((-1, "p"), (1, "n")):
-        x = -9.5 - length if sign < 0 else 9.5
-        cas = fet(top, "pfet", w, CASCODE[1], fingers, x, Y_C, gate="vss", drain=f"d1{side}", source=f"c1{side}", body=f"c1{side}", dummy=f"c1{side}", roles=True, tie=False)
-        cascodes[side] = cas
-        riser(top, f"d1{side}", sign * 18.0, [at(cas["drain"]), (TRACKS[f"d1{side}"], "met4")])
-        riser(top, "vss", sign * 11.5, [at(cas["gate"]), (Y_N - 1.8 + 0.205, "met1")])
-        drains[f"d1{side}"].append(sign * 18.0)
-
-    # common-mode error amplifier, A B B A in one well on vdd
-    w, fingers = split(CM_PAIR[0] / 2)
-    length = span(CM_PAIR[1], fingers)
-    # The outer cells sit at 6.1 um, which keeps the well 1.27 um from the cascodes' wells.
-    edge = 6.1 + length / 2
-    cm_cells = [(-6.1 - length / 2, "a"), (-2.125 - length / 2, "b"), (2.125 - length / 2, "b"), (6.1 - length / 2, "a")]
-    for x, which in cm_cells:
+    # error amplifier, A B B A: the middle cells are one array, and each of the three arrays sits
+    # in its own well on its source, tied on its source riser
+    cm_w, cm_fingers = split(CM_PAIR[0] / 2, CM_FINGER)
+    a_length = span(CM_PAIR[1], cm_fingers)
+    half_b = span(CM_PAIR[1], 2 * cm_fingers) / 2
+    cm_cells = [(-half_b - WELL_GAP - a_length, "a", cm_fingers), (-half_b, "b", 2 * cm_fingers), (half_b + WELL_GAP, "a", cm_fingers)]
+    cm_sources = {"cmsa": [], "cmsb": []}
+    for x, which, count in cm_cells:
         gate, drain, source = ("avg", "cmfb", "cmsa") if which == "a" else ("vcm", "cmdum", "cmsb")
-        half_pair = x + length / 2
-        device = fet(top, "pfet", w, CM_PAIR[1], fingers, x, Y_C, gate=gate, drain=drain, source=source, body="vdd", dummy=source, roles=True, lvt=True)
-        x_source = {"a": -4.35 if x < 0 else 4.35, "b": 0.0}[which]
-        extend(top, device["source"], x_source)
-        riser(top, source, x_source, [at(device["source"]), (TRACKS[source], "met4")])
-        riser(top, drain, half_pair, [at(device["drain"]), (TRACKS[drain], "met4")])
-        riser(top, gate, half_pair, [at(device["gate"]), (TRACKS["avg_c" if gate == "avg" else "vcm"], "met4")])
-        gates.setdefault(drain, []).append(half_pair)
-        well_tap = device["body"]
-    y_tap = well_tap[1].center().y
-    box(top, "met1", -edge, well_tap[1].bottom, edge, well_tap[1].top)
-
-    # The cells stand closer than the implant spacing, so one implant covers them all.
-    tap_y = Y_C + w + STRAP_GAP + 0.08 + 0.5
-    box(top, "lvtn", -edge - LVTN, Y_C - LVTN, edge + LVTN, Y_C + w + LVTN)
-    box(top, "psdm", -edge - IMPLANT, Y_C - IMPLANT, edge + IMPLANT, Y_C + w + IMPLANT)
-    box(top, "nsdm", -edge - IMPLANT, tap_y - IMPLANT, edge + IMPLANT, tap_y + TAP + IMPLANT)
-    box(top, "nwell", -edge - NWELL, Y_C - NWELL, edge + NWELL, well_tap[1].top + 0.12 + NWELL)
-    riser(top, "avg", -8.3, [(TRACKS["avg"], "met4"), (TRACKS["avg_c"], "met4")])
-    trunk(top, "avg", TRACKS["avg_c"], -8.3, 6.1)
-    trunk(top, "vcm", TRACKS["vcm"], -2.125, 2.125)
+        device = fet(top, "pfet", cm_w, CM_PAIR[1], count, x, Y_C, gate=gate, drain=drain, source=source, body=source, dummy=source, roles=True, tie=False)
+        middle = x + span(CM_PAIR[1], count) / 2
+        # An A cell's source riser sits on its second source column from the B side, because
+        # beside the dummy column its via would leave a met1 slot at this pitch.
+        if which == "b":
+            picks = (7, count - 5)
+        else:
+            picks = (count - 1,) if x < 0 else (3,)
+        for j in picks:
+            x_source = column(x, j, CM_PAIR[1])
+            riser(top, source, x_source, [at(device["body"]), at(device["source"]), (TRACKS[source], "met4")])
+            cm_sources[source].append(x_source)
+        # The A drains come down nearer the axis, clear of the cmdum risers of the load row.
+        x_drain = middle if which == "b" else middle - math.copysign(1.75, middle)
+        riser(top, drain, x_drain, [at(device["drain"]), (TRACKS[drain], "met4")])
+        riser(top, gate, middle, [at(device["gate"]), (TRACKS["avg_c" if gate == "avg" else "vcm"], "met4")])
+        gates[drain].append(x_drain)
+    x_avg = -half_b - WELL_GAP / 2
+    riser(top, "avg", x_avg, [(TRACKS["avg"], "met4"), (TRACKS["avg_c"], "met4")])
+    trunk(top, "avg", TRACKS["avg_c"], -half_b - WELL_GAP - a_length / 2, half_b + WELL_GAP + a_length / 2)
+    trunk(top, "vcm", TRACKS["vcm"], -1.0, 1.0)
     label(top, "vcm", 0, TRACKS["vcm"], "met4")
-
     for net in ("cmfb", "cmdum"):
         ends = gates[net] + drains.get(net, [])
         trunk(top, net, TRACKS[net], min(ends), max(ends))
     label(top, "cmfb", 0, TRACKS["cmfb"], "met4")
+    trunk(top, "cmsa", TRACKS["cmsa"], -28.535, max(cm_sources["cmsa"]))
+    trunk(top, "cmsb", TRACKS["cmsb"], min(cm_sources["cmsb"]), 28.535)
+
+    # cascodes outside the error amplifier, each in its own well on its source, tied on the c1
+    # riser from the pair's track
+    w, fingers = split(CASCODE[0])
+    length = span(CASCODE[1], fingers)
+    x_cascode = half_b + 2 * WELL_GAP + a_length
+    c1_ends = {"p": [], "n": []}
+    for sign, side in ((-1, "p"), (1, "n")):
+        x = -x_cascode - length if sign < 0 else x_cascode
+        cas = fet(top, "pfet", w, CASCODE[1], fingers, x, Y_C, gate="vss", drain=f"d1{side}", source=f"c1{side}", body=f"c1{side}", dummy=f"c1{side}", roles=True, tie=False)
+        x_c1 = column(x, 5 if sign < 0 else fingers - 3, CASCODE[1])
+        riser(top, f"c1{side}", x_c1, [(TRACKS[f"c1{side}"], "met4"), at(cas["body"]), at(cas["source"])])
+        riser(top, f"d1{side}", sign * 22.0, [at(cas["drain"]), (TRACKS[f"d1{side}"], "met4")])
+        riser(top, "vss", sign * 25.1, [at(cas["gate"]), (y_vss, "met1")])
+        drains[f"d1{side}"].append(sign * 22.0)
+        c1_ends[side].append(x_c1)
+
+    # input pair, A B B A in one well on the tail
+    # Each riser keeps clear of those that cross the row, and each source riser sits on a source
+    # column, so that no met1 slot is left beside its via. The left cells are mirrored.
+    w, fingers = split(PAIR[0] / 2)
+    length = span(PAIR[1], fingers)
+    pair_cells = [(-1.5 - 2 * length, "p", -70.0, -67.0, 43), (-0.5 - length, "n", -30.0, -25.0, 47)]
+    pair_cells += [(-x - length, side, -gate, -drain, fingers + 2 - j) for x, side, gate, drain, j in pair_cells]
+    tail_ends = {}
+    for x, side, x_gate, x_drain, j in pair_cells:
+        device = fet(top, "pfet", w, PAIR[1], fingers, x, Y_P, gate=f"in{side}", drain=f"c1{side}", source="tail", body="tail", dummy="tail", roles=True, tie=False)
+        x_source = column(x, j, PAIR[1])
+        riser(top, f"in{side}", x_gate, [at(device["gate"]), (TRACKS[f"in{side}"], "met4")])
+        riser(top, f"c1{side}", x_drain, [at(device["drain"]), (TRACKS[f"c1{side}"], "met4")])
+        riser(top, "tail", x_source, [at(device["body"]), at(device["source"]), (TRACKS["tail"], "met4")])
+        c1_ends[side].append(x_drain)
+        tail_ends[side, x < 0] = x_source
+        body = device["body"][1]
+    pair_edge = -pair_cells[0][0]
+    box(top, "met1", -pair_edge, body.bottom, pair_edge, body.top)
+    box(top, "nwell", -pair_edge - NWELL, Y_P - NWELL, pair_edge + NWELL, body.top + 0.12 + NWELL)
+    for side in "pn":
+        trunk(top, f"in{side}", TRACKS[f"in{side}"], -70.0 if side == "p" else -30.0, 70.0 if side == "p" else 30.0)
+        label(top, f"in{side}", 0, TRACKS[f"in{side}"], "met4")
+        trunk(top, f"c1{side}", TRACKS[f"c1{side}"], min(c1_ends[side]), max(c1_ends[side]))
+
+    # tail row: pb diode on the axis, the tail halves beside it and the bleeds outside
+    tail_row, tail_rail, tail_taps = pfet_row(top, Y_T, [
+        ("tail", *split(TAIL[0] / 2), TAIL[1], "pb", "tail", "vdd"),
+        ("bleed", *split(BLEED[0], BLEED[0] / 2), BLEED[1], "ib", ("d1p", "d1n"), "tail"),
+    ], centre=("pb", *split(PB_DIODE[0]), PB_DIODE[1], "pb", "pb", "vdd"))
+    gate_y = at(tail_row["pb", 0][2]["gate"])[0]
+    pb_bar = box(top, "met1", tail_row["tail", -1][2]["gate"][1].left, gate_y - 0.115, tail_row["tail", 1][2]["gate"][1].right, gate_y + 0.115)
+    strap(top, tail_row["pb", 0][2]["drain"][1], pb_bar)
+    tail_xs = []
+    for sign, side in ((-1, "p"), (1, "n")):
+        x_tail = tail_ends["n", sign < 0]
+        riser(top, "tail", x_tail, [at(tail_row["tail", sign][2]["drain"]), (TRACKS["tail"], "met4")])
+
+        # bleed, gate bar taken out past the end of the row
+        x, length, bleed = tail_row["bleed", sign]
+        x_gate = x - 0.785 if sign < 0 else x + length + 0.785
+        x_drain = column(x, 2, BLEED[1])
+        x_source = column(x, 4 if sign < 0 else 0, BLEED[1])
+        extend(top, bleed["gate"], x_gate)
+        riser(top, "ib", x_gate, [at(bleed["gate"]), (TRACKS["ib"], "met4")])
+        riser(top, f"d1{side}", x_drain, [at(bleed["drain"]), (TRACKS[f"d1{side}"], "met4")])
+        riser(top, "tail", x_source, [at(bleed["source"]), (TRACKS["tail"], "met4")])
+        drains[f"d1{side}"].append(x_drain)
+        tail_xs += [x_source, tail_ends["p", sign < 0]]
+    trunk(top, "tail", TRACKS["tail"], min(tail_xs), max(tail_xs))
+    label(top, "tail", 0, TRACKS["tail"], "met4")
+    trunk(top, "ib", TRACKS["ib"], tail_row["bleed", -1][0] - 0.785, -tail_row["bleed", -1][0] + 0.785)
+
+    # source row: error-amplifier tails on pb, then the output sources, the ib diode and the
+    # weak-inversion branch on ib
+    source_row, source_rail, source_taps = pfet_row(top, Y_S, [
+        ("cm", *split(CM_TAIL[0]), CM_TAIL[1], "pb", ("cmsa", "cmsb"), "vdd"),
+        ("source", *split(OUTPUT_SOURCE[0]), OUTPUT_SOURCE[1], "ib", ("outp", "outn"), "vdd"),
+        ("bias", *split(BIAS[0] / 2, BIAS[0] / 4), BIAS[1], "ib", "ib", "vdd"),
+        ("weak", *split(WEAK[0] / 2), WEAK[1], "ib", "nb", "ws"),
+    ])
+    source_gate_y = at(source_row["cm", -1][2]["gate"])[0]
+    box(top, "met1", source_row["cm", -1][2]["gate"][1].left, source_gate_y - 0.115, source_row["cm", 1][2]["gate"][1].right, source_gate_y + 0.115)
+    riser(top, "pb", 1.0, [(gate_y, "met1"), (TRACKS["pb"], "met4"), (source_gate_y, "met1")])
+    ws_ends = [-48.815]
+    for sign, side in ((-1, "p"), (1, "n")):
+        inner, outer = source_row["source", sign][2]["gate"][1], source_row["weak", sign][2]["gate"][1]
+        ib_bar = box(top, "met1", min(inner.left, outer.left), source_gate_y - 0.115, max(inner.right, outer.right), source_gate_y + 0.115)
+        strap(top, source_row["bias", sign][2]["drain"][1], ib_bar)
+        riser(top, "ib", sign * 58.0, [(source_gate_y, "met1"), (TRACKS["ib"], "met4")])
+        if sign < 0:
+            label(top, "ib", inner.center().x, source_gate_y)
+        cms = "cmsa" if sign < 0 else "cmsb"
+        x_cms = min(cm_sources[cms]) if sign < 0 else max(cm_sources[cms])
+        riser(top, cms, x_cms, [at(source_row["cm", sign][2]["drain"]), (TRACKS[cms], "met4")])
+        out = f"out{side}"
+        riser(top, out, sign * 45.6, [at(source_row["source", sign][2]["drain"]), (TRACKS[out], "met4"), at(outputs[side]["drain"]), (TRACKS[f"{out}_r"], "met4")])
+        x, length, weak = source_row["weak", sign]
+        x_ws = column(x, 3 if sign < 0 else 9, WEAK[1])
+        riser(top, "nb", sign * 78.0, [at(weak["drain"]), (TRACKS["nb"], "met4")])
+        riser(top, "ws", x_ws, [at(weak["source"]), (TRACKS["ws"], "met4")])
+        ws_ends.append(x_ws)
+
+    # vdd: both rails and both tap bars, down to the Miller switches and the weak-branch resistor
+    rails = [(shape.center().y, "met1") for shape in (tail_rail, tail_taps, source_rail, source_taps)]
+    for sign in (-1, 1):
+        riser(top, "vdd", sign * 25.0, rails)
+        stops = [(MILLER_TRUNKS["vdd"], "met4"), *rails]
+        if sign < 0:
+            stops.append((TRACKS["vdd_r"], "met4"))
+        riser(top, "vdd", sign * 64.0, stops)
+    label(top, "vdd", 0, source_taps.center().y)
+
+    trunk(top, "pb", TRACKS["pb"], PB_RISER, 1.0)
+    trunk(top, "nb", TRACKS["nb"], -78.0, 78.0)
+    trunk(top, "ws", TRACKS["ws"], min(ws_ends), max(ws_ends))
     for net in ("d1p", "d1n"):
         trunk(top, net, TRACKS[net], min(drains[net]), max(drains[net]))
     label(top, "d1p", -30, TRACKS["d1p"], "met4")
     label(top, "d1n", 30, TRACKS["d1n"], "met4")
-    trunk(top, "cmsa", TRACKS["cmsa"], -28.535, 4.35)
-    trunk(top, "cmsb", TRACKS["cmsb"], 0.0, 28.535)
-
-    # input pair, A B B A in one well on vdd, bleeds at the ends
-    w, fingers = split(PAIR[0] / 2)
-    length = span(PAIR[1], fingers)
-    cascode_length = span(CASCODE[1], split(CASCODE[0])[1])
-
-    def column(x, j, l=PAIR[1]):
-        return x + j * (l + SD) + SD / 2
-
-    # Each drain riser to a cascode sits on that cascode's source column, and each source riser on
-    # a source column of its own cell, so that no met1 slot is left beside a via.
-    p_left, n_left = -1.5 - 2 * length, -0.5 - length
-    n_right, p_right = 0.5, 1.5 + length
-    pair_cells = [
-        (p_left, "p", -18.0, column(-9.5 - cascode_length, 5, CASCODE[1]), column(p_left, 3), True),
-        (n_left, "n", -9.0, column(n_left, 6), column(n_left, 11), False),
-        (n_right, "n", 9.0, column(9.5, 1, CASCODE[1]), column(n_right, 3), True),
-        (p_right, "p", 18.0, -column(-9.5 - cascode_length, 5, CASCODE[1]), column(p_right, fingers - 1), False),
-    ]
-    for x, side, x_gate, x_drain, x_source, to_cascode in pair_cells:
-        device = fet(top, "pfet", w, PAIR[1], fingers, x, Y_P, gate=f"in{side}", drain=f"c1{side}", source="tail", body="vdd", dummy="tail", roles=True, tie=False, lvt=True)
-        riser(top, f"in{side}", x_gate, [at(device["gate"]), (TRACKS[f"in{side}"], "met4")])
-        riser(top, "tail", x_source, [at(device["source"]), (TRACKS["tail"], "met4")])
-        stops = [at(device["drain"]), (TRACKS[f"c1{side}"], "met4")]
-        if to_cascode:
-            stops += [at(cascodes[side]["body"]), at(cascodes[side]["source"])]
-        riser(top, f"c1{side}", x_drain, stops)
-        body = device["body"]
-    c1_ends = {side: [cell[3] for cell in pair_cells if cell[1] == side] for side in "pn"}
-    w, fingers = split(BLEED[0], BLEED[0] / 2)
-    length = span(BLEED[1], fingers)
-    # The d1 riser of each bleed comes down on the outer load unit's drain riser.
-    x_bleed = 34.68
-    x_d1 = 41.3 - LOAD_SLOT / 2
-    for sign, side in ((-1, "p"), (1, "n")):
-        x = -x_bleed - length if sign < 0 else x_bleed
-        bleed = fet(top, "pfet", w, BLEED[1], fingers, x, Y_P + FINGER - w, gate="ib", drain=f"d1{side}", source="tail", body="vdd", dummy="tail", roles=True, tie=False)
-        riser(top, "ib", sign * (x_bleed + 1.76), [at(bleed["gate"]), (TRACKS["ib"], "met4")])
-        riser(top, f"d1{side}", sign * x_d1, [at(bleed["drain"]), (TRACKS[f"d1{side}"], "met4")])
-        riser(top, "tail", sign * (x_bleed + 3.305), [at(bleed["source"]), (TRACKS["tail"], "met4")])
-    pair_edge = x_bleed + length
-    pair_body = body[1]
-    box(top, "met1", -pair_edge, body[1].bottom, pair_edge, body[1].top)
-    box(top, "nwell", -pair_edge - NWELL, Y_P - NWELL, pair_edge + NWELL, body[1].top + 0.12 + NWELL)
-    trunk(top, "tail", TRACKS["tail"], -(x_bleed + 3.305), x_bleed + 3.305)
-    label(top, "tail", 0, TRACKS["tail"], "met4")
-    trunk(top, "inp", TRACKS["inp"], -18.0, 18.0)
-    trunk(top, "inn", TRACKS["inn"], -9.0, 9.0)
-    label(top, "inp", 0, TRACKS["inp"], "met4")
-    label(top, "inn", 0, TRACKS["inn"], "met4")
-    for side in "pn":
-        trunk(top, f"c1{side}", TRACKS[f"c1{side}"], min(c1_ends[side]), max(c1_ends[side]))
-    trunk(top, "ib", TRACKS["ib"], -58.0, 58.0)
-
-    # current sources on vdd: pb diode in the middle, then the common-mode tails and the tail on pb,
-    # then the output stage, the ib diode and the weak-inversion branch on ib
-    # No body strap beside each array here, because it would cross the gate bars; the rail and
-    # the well tap bar are joined by risers instead.
-    order = [("pb", PB_DIODE[1], *split(PB_DIODE[0], PB_DIODE[0] / 2)), ("cm", CM_TAIL[1], *split(CM_TAIL[0])),
-             ("tail", TAIL[1], *split(TAIL[0] / 2)), ("source", OUTPUT_SOURCE[1], *split(OUTPUT_SOURCE[0])),
-             ("bias", BIAS[1], *split(BIAS[0] / 2, BIAS[0] / 4)), ("weak", WEAK[1], *split(WEAK[0] / 2))]
-    row = {}
-    edge = 0.0
-    for name, l, w, fingers in order:
-        length = span(l, fingers)
-        for sign, side in ((-1, "p"), (1, "n")):
-            if name == "pb":
-                if sign > 0:
-                    continue
-                x = -length / 2
-            else:
-                x = -edge - 1.0 - length if sign < 0 else edge + 1.0
-            gate = "pb" if name in ("pb", "cm", "tail") else "ib"
-            drain = {"pb": "pb", "cm": f"cms{'a' if sign < 0 else 'b'}", "tail": "tail", "source": f"out{side}",
-                     "bias": "ib", "weak": "nb"}[name]
-            source = "ws" if name == "weak" else "vdd"
-            device = fet(top, "pfet", w, l, fingers, x, Y_T + FINGER - w, gate=gate, drain=drain, source=source, body="vdd", dummy=source, roles=True, tie=False)
-            row[name, sign] = (x, length, device)
-        edge = length / 2 if name == "pb" else edge + 1.0 + length
-    gate_y = row["pb", -1][2]["gate"][1].center().y
-    tap_bar = row["pb", -1][2]["body"][1]
-    box(top, "met1", -edge, tap_bar.bottom, edge, tap_bar.top)
-    box(top, "nwell", -edge - NWELL, Y_T + FINGER - split(CM_TAIL[0])[0] - NWELL, edge + NWELL, tap_bar.top + 0.12 + NWELL)
-    rail_edge = row["bias", 1][0] + row["bias", 1][1]
-    rail = box(top, "met1", -rail_edge, Y_T + FINGER - split(CM_TAIL[0])[0] - 1.0, rail_edge, Y_T - 0.6)
-    rail_y = (rail.bottom + rail.top) / 2
-    pb_bar = box(top, "met1", row["tail", -1][2]["gate"][1].left, gate_y - 0.115, row["tail", 1][2]["gate"][1].right, gate_y + 0.115)
-    for sign, side in ((-1, "p"), (1, "n")):
-        inner, outer = row["source", sign][2]["gate"][1], row["weak", sign][2]["gate"][1]
-        ib_bar = box(top, "met1", min(inner.left, outer.left), gate_y - 0.115, max(inner.right, outer.right), gate_y + 0.115)
-        riser(top, "ib", sign * 58.0, [(gate_y, "met1"), (TRACKS["ib"], "met4")])
-        riser(top, "vdd", sign * 25.0, [(rail_y, "met1"), (tap_bar.center().y, "met1")])
-        stops = [(MILLER_TRUNKS["vdd"], "met4"), (rail_y, "met1")]
-        if sign < 0:
-            stops.append((TRACKS["vdd_r"], "met4"))
-        riser(top, "vdd", sign * 64.0, stops)
-        cms = f"cms{'a' if sign < 0 else 'b'}"
-        riser(top, cms, sign * 5.2, [at(row["cm", sign][2]["drain"]), (TRACKS[cms], "met4")])
-        riser(top, "tail", sign * 16.0, [at(row["tail", sign][2]["drain"]), (TRACKS["tail"], "met4")])
-        weak = row["weak", sign][2]
-        riser(top, "nb", sign * 74.0, [at(weak["drain"]), (TRACKS["nb"], "met4")])
-        riser(top, "ws", sign * 71.0, [at(weak["source"]), (TRACKS["ws"], "met4")])
-        x, length, bias = row["bias", sign]
-        strap(top, bias["drain"][1], ib_bar)
-        for column in (x, x + length - 0.3):
-            box(top, "met1", column, rail.top - 0.1, column + 0.3, bias["source"][1].top)
-        if sign < 0:
-            label(top, "ib", inner.center().x, gate_y)
-    x, length, diode = row["pb", -1]
-    strap(top, diode["drain"][1], pb_bar)
-    for column in (x, x + length - 0.3):
-        box(top, "met1", column, rail.top - 0.1, column + 0.3, diode["source"][1].top)
-    riser(top, "pb", 1.0, [(gate_y, "met1"), (TRACKS["pb"], "met4")])
-    riser(top, "vdd", 0.0, [(y_tap, "met1"), (pair_body.center().y, "met1"), (rail_y, "met1")])
-    trunk(top, "pb", TRACKS["pb"], PB_RISER, 1.0)
-    trunk(top, "nb", TRACKS["nb"], -74.0, 74.0)
-    trunk(top, "ws", TRACKS["ws"], -71.0, 71.0)
-    label(top, "vdd", 0, tap_bar.center().y)
     label(top, "outp", -30.0, TRACKS["outp_r"], "met4")
     label(top, "outn", 30.0, TRACKS["outn_r"], "met4")
     label(top, "avg", 0, TRACKS["avg"], "met4")
