@@ -348,6 +348,34 @@ Wire-load capacitors
    capacitors that LVS refuses, and the layout replaces them, so they left
    ``spice/opamp.spice`` once the cell was drawn.
 
+Error-amplifier risers in the standard-device redraw
+   In the redraw the error-amplifier pair became three arrays (A, the two
+   middle cells as one B array, A), each in its own well on its source, and
+   the A cells moved out to 9.4 um from the axis. The right A cell's cmfb
+   drain riser then came down at 13.5 um, on the cmdum gate riser of the load
+   unit below it, which would have shorted cmfb to cmdum. A one-off script
+   that compared the risers and trunks net by net caught it before the first
+   extraction (the script is not kept in the project). The A drain risers now
+   come down 1.75 um nearer the axis. The first ``make layout`` of the redraw
+   (``signoff extract``) still counted 27 pfet_01v8 in the layout against 26
+   in the schematic, with cmsa and cmsb unmatched, because the left A cell's
+   gate was left floating. Its riser ended on the avg track beyond the trunk,
+   which was still drawn from the old riser at -8.3 um. The trunk now runs
+   over both A cells.
+
+Met1 slots in the standard-device redraw
+   The first DRC of the redraw (``signoff run signoff/opamp.toml --only
+   drc`` on the same draft) found 4 KLayout m1.2 and 12 Magic met1.2 errors
+   of two kinds. The error-amplifier tails had moved to the row above, so the
+   tail row's vdd rail shrank to the 0.4 um source bar, and the vdd riser's
+   0.5 um via at 64 um stuck out beside the tail's source columns. Each
+   current-source row's rail now reaches at least 0.3 um below the source
+   bar of a 10 um array. The A cells' source risers sat on their first source
+   column, beside the dummy column, which is on the same net and reaches the
+   source bar as well. At the 0.44 um pitch of a 0.15 um finger the via left
+   a 0.06 um slot to it. These risers now sit on the second source column
+   from the B side.
+
 The model
 ---------
 

@@ -27,7 +27,7 @@ zero-IF. One 5-bit code on all eight feedback capacitors is set on the tester.
 
 ## Results
 
-The opamp is drawn (`layout/opamp.py`, 217.8 x 182.4 um, 39,717 um2) and every
+The opamp is drawn (`layout/opamp.py`, 217.8 x 195.9 um, 42,657 um2) and every
 row of `signoff/siamesebiquad.toml` simulates its extracted netlist in all
 four positions, with Magic's fingers merged into instances of the finger's
 width and a multiplier (`layout/merge_fingers.py`). The extracted column is
@@ -36,7 +36,9 @@ clean clone on this machine. The schematic column is `signoff sim` of
 `trimmed`, `loopgain` and `opamp` with `--schematic` on the sources of commit
 6ea4255, whose circuits are those of acf3d4b; a row marked "not run" was not
 run on the schematic. The datasheet (`doc/datasheet.md`) gives every row with
-its corner. Corners are listed as tt / slow_cold / fast_hot.
+its corner. Corners are listed as tt / slow_cold / fast_hot. Both columns come
+from the low-Vt opamp. The opamp on standard devices, drawn at commit 023769f,
+has so far been run only through `signoff run signoff/opamp.toml`.
 
 | Row | Limit | Schematic | Extracted opamp | Bench |
 |---|---|---|---|---|
@@ -88,8 +90,11 @@ Schematic and extracted opamp side by side at the three corners:
 The schematic GBW and DC gain are from the `opamp` bench at the code each
 corner trims to on the schematic (13, 3 and 29); the extracted ones are
 printed by the `model` bench from `benches/model_blocks.sp` with the int1
-lowpass load at the extracted run's codes (13, 2 and 28). The opamp's wiring
-capacitance is 2299 fF in all (`signoff run signoff/opamp.toml`, pex figure).
+lowpass load at the extracted run's codes (13, 2 and 28). The low-Vt opamp's
+wiring capacitance was 2299 fF in all (`signoff run signoff/opamp.toml`, pex
+figure). The opamp on standard devices has 4194 fF, and `opamp_loop` reads
+60.0 deg at fast_hot, its worst corner, and up to 63.4 deg at the others, in
+one `signoff run signoff/opamp.toml` of commit 023769f, which passed.
 
 Records too long for CI use the model: `make model-records` writes
 `doc/model_records.md`. Its figures are from commit b7eac61, with the opamp
