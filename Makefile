@@ -3,7 +3,7 @@ CROSSINGS := signoff/crossings.toml
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all trim test pytest draw layout layout-png signoff bench crossing blocks cm-mismatch-crossing r6-check model-records datasheet clean
+.PHONY: all trim test pytest draw layout layout-png signoff bench crossing blocks cm-mismatch-crossing offset-split r6-check model-records datasheet clean
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 OPAMP := signoff/opamp.toml
@@ -36,6 +36,11 @@ blocks: layout
 # the 30 mismatch samples of the output common mode at the cold passives-low crossing, recorded
 cm-mismatch-crossing: layout
 	signoff sim $(CROSSINGS) cm_mismatch --corner ss_cold_low --samples 30
+
+# lowpass offset at tt over 30 mismatch samples, split by opamp device group, to build/offset-split/table.md
+offset-split:
+	rm -rf build/offset-split
+	$(PYTHON) -m siamesebiquad.offset_split --out build/offset-split
 
 test: pytest layout signoff
 

@@ -15,3 +15,7 @@ class TrimError(RuntimeError):
 
 class SimulationError(RuntimeError):
     """ngspice failed or reported a problem in its log."""
+
+
+class NetlistError(ValueError):
+    """A netlist, model or configuration file cannot be read or rewritten as asked."""
