@@ -429,7 +429,8 @@ def tracked_files(root):
 # Table
 
 def percent(value):
-    return "" if value is None else f"{100 * value:.1f} %"
+    # adding 0.0 turns a rounded -0.0 into 0.0
+    return "" if value is None else f"{round(100 * value, 1) + 0.0:.1f} %"
 
 
 def table(results, models, wall_s):
@@ -453,11 +454,14 @@ def table(results, models, wall_s):
         "|---|---|---|---|---|",
     ]
     for label, sigma_i, sigma_q, share_i, share_q in rows:
-        lines.append(f"| {label} | {sigma_i:.2f} | {sigma_q:.2f} | {percent(share_i)} | {percent(share_q)} |")
+        lines.append(f"| {label} | {sigma_i:.3g} | {sigma_q:.3g} | {percent(share_i)} | {percent(share_q)} |")
     lines += [
         "",
         f"The group shares add up to {percent(group_total[0])} (I) and {percent(group_total[1])} (Q), against "
-        f"{percent(all_opamp[0])} and {percent(all_opamp[1])} with all opamp mismatch off. What the opamps leave "
+        f"{percent(all_opamp[0])} and {percent(all_opamp[1])} with all opamp mismatch off. They need not add up, "
+        "because each share also holds twice the group's sample covariance with the other groups, which is not "
+        f"zero over {SAMPLES} samples. The same spread shows between I and Q, which have the same design and "
+        "draws of their own. What the opamps leave "
         "is the mismatch of the integrator resistors, the Cf arrays, the switches and the bias and vcm blocks, "
         "which keep theirs in every variant.",
         "",
@@ -492,6 +496,11 @@ def table(results, models, wall_s):
         "",
         "Every variant ran the same seed for each sample, and the baseline, run twice, gave identical figures "
         f"in all {SAMPLES} samples, so the samples are paired.",
+        "",
+        "With all opamp mismatch off, signoff refuses the lp_offset rows, whose 3 sigma of about 0.015 mV it "
+        "takes for a figure printed without its unit prefix, and exits with 1. The copies therefore list "
+        f"{' and '.join(FIGURES)} as the {BENCH} bench's as_printed, in every variant alike, as its message "
+        "suggests. The per-sample figures are read from each sample's ngspice log either way.",
         "",
         f"Each variant ran `{' '.join(signoff_command('<variant>/run'))}` from its own copy, "
         f"{PARALLEL_RUNS} at a time. Wall time {wall_s:.0f} s for {len(results)} runs.",
