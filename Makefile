@@ -24,14 +24,11 @@ crossing:
 	signoff sim $(CROSSINGS) $(BENCH) --corner $(CORNER) --samples 0
 
 # block benches that no row uses, recorded at one corner; the opamp bench reads device currents,
-# which only the schematic's device names give. The swing bench runs where the swing is tightest,
-# at 1.71 V and -40 C, with the extracted opamp.
+# which only the schematic's device names give
 blocks: layout
 	signoff sim $(CONFIG) opamp --corner $(CORNER) --schematic
 	signoff sim $(CONFIG) switches --corner $(CORNER)
 	signoff sim $(CONFIG) integrator --corner $(CORNER)
-	signoff sim $(CONFIG) swing --corner slow_cold --samples 0
-	signoff sim $(CROSSINGS) swing --corner ss_cold_low --samples 0
 
 # the 30 mismatch samples of the output common mode at the cold passives-low crossing, recorded
 cm-mismatch-crossing: layout

@@ -198,6 +198,8 @@ def main():
         gain_s, tone_s = result["seconds"]
         print(f"# {case.name}: gain run {gain_s:.0f} s, tone run {tone_s:.0f} s, harmonics 2 to {COUNTED}")
 
+    print(f"thd_db = {max(worst.values()):.2f}")
+
     failed = [name for name, value in worst.items() if value > LIMIT_DB]
     if failed:
         listed = ", ".join(f"{name} {worst[name]:.2f} dB" for name in failed)
