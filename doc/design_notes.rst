@@ -182,12 +182,39 @@ Common-mode margin with wide loads
 
 Output offset of the low-Vt opamp
    The 3 sigma output offset in lowpass mode rose from 8.07 and 10.45 mV
-   (commit b7eac61) to 15.70 and 13.59 mV for outI and outQ (CI run of
-   commit acf3d4b). The locked 20 mV still holds, but the plan's budget of
-   1.2 mV of input offset sigma an opamp is missed on outI, and it is an open
-   item. The pair (120 um2 a side) and the loads (33 um2 a side) are larger
-   than before, so the low-Vt devices' own mismatch is the first suspect; no
-   run has split the offset by device group yet.
+   (commit b7eac61) to 15.70 and 13.59 mV for outI and outQ with the low-Vt
+   opamp (CI run of commit acf3d4b), over the plan's 1.2 mV of input offset
+   sigma an opamp. The low-Vt PMOS has about 1.9 times the standard device's
+   threshold mismatch. With the standard 1600/0.15 um pair the ``offset``
+   bench reads 7.03 and 5.92 mV at 3 sigma at tt on the schematic.
+
+   ``make offset-split`` splits that figure by device group. It removes one
+   group's mismatch at a time by scaling its ``mult`` by 1e8 in a copy of the
+   opamp netlist, which the kit's models use only in their mismatch terms,
+   and runs the 30 fixed-seed samples of ``offset`` at tt on the schematic
+   (commit b013a24, whose opamp differs from today's only in the nulling
+   resistors and the written diffusion areas, neither of which moves the DC
+   offset):
+
+   ===========================================  ==========  ==========
+   Mismatch removed from                        3 sigma I   3 sigma Q
+   ===========================================  ==========  ==========
+   nothing                                      7.03 mV     5.92 mV
+   input pair                                   3.88 mV     4.95 mV
+   pair cascodes                                6.46 mV     5.22 mV
+   stage-1 loads and their degeneration         5.20 mV     4.97 mV
+   main tail and its bias                       7.02 mV     5.93 mV
+   common-mode error amplifier                  7.03 mV     5.92 mV
+   output stage                                 7.02 mV     5.91 mV
+   Miller arrays and the rest                   7.03 mV     5.92 mV
+   every opamp device                           0.014 mV    0.015 mV
+   ===========================================  ==========  ==========
+
+   The pair and the loads carry the offset, the cascodes a little, and the
+   rest nothing measurable. With every opamp device matched almost nothing is
+   left, so the filter's resistors and switches do not matter here. Thirty
+   samples do not split the pair from the loads well: by variance the pair
+   takes 41 and 61% and the loads 24 and 50% on I and Q.
 
 Error amplifier of short low-Vt devices
    A 40/0.35 um low-Vt error-amplifier pair would have fitted the old cell
