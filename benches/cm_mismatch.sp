@@ -14,6 +14,11 @@ vin inin_s cm 0
 vqp inqp_s cm 0
 vqn inqn_s cm 0
 
+* at the default reltol (1e-3, about 0.6 mV on these nodes) the outputs wander by up to
+* 2.6 mV from step to step at slow_cold and fail the 1 mV settling test below; at 1e-4 they
+* hold within 0.15 mV from 2 to 8 us
+.option reltol=1e-4
+
 .control
 save vcm outip outin outqp outqn xdut.o1ip xdut.o1in xdut.o1qp xdut.o1qn
 tran 20n 2u 0 100n
