@@ -9,7 +9,7 @@
 
 * supplies and bias
 vdd vdd 0 {vdd}
-vcm vcm 0 {0.375*vdd}
+vcm vcm 0 {vdd*11/29}
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
 xbias ibias ib ib2 ib3 ib4 vdd 0 bias
@@ -36,9 +36,9 @@ rln outn vcm 3k
 clp outp 0 1p
 cln outn 0 1p
 cfp outp rzp {cf}
-rzp rzp sump 740
+rzp rzp sump 800
 cfn outn rzn {cf}
-rzn rzn sumn 740
+rzn rzn sumn 800
 rsp sump vcm 2.1k
 rsn sumn vcm 2.1k
 csp sump 0 0.3p
@@ -61,11 +61,11 @@ cinn vinn innx 1e-18
 vsip inpx inp 0
 vsin innx inn 0
 
-.nodeset v(outp)={0.375*vdd} v(outn)={0.375*vdd} v(inp)={0.375*vdd} v(inn)={0.375*vdd}
+.nodeset v(outp)={vdd*11/29} v(outn)={vdd*11/29} v(inp)={vdd*11/29} v(inn)={vdd*11/29}
 
 * unit resistor, the lowpass input unit's length
 .param l_unit = 52.85
-vr rtop 0 {0.375*vdd}
+vr rtop 0 {vdd*11/29}
 xr rtop 0 0 sky130_fd_pr__res_high_po w=1.41 l={l_unit}
 
 * trim_cap at code 0 and code 31, both plates biased at vcm

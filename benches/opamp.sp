@@ -2,7 +2,7 @@ opamp block testbench: one opamp in the lowpass int1 integrator loop, with its b
 
 * supplies and bias
 vdd vdd 0 {vdd}
-vcm vcm 0 {0.375*vdd}
+vcm vcm 0 {vdd*11/29}
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
 xbias ibias ib ib2 ib3 ib4 vdd 0 bias
@@ -88,7 +88,7 @@ vfcm fcm 0 dc 0 ac 0
 cfcm fcm xdut.cmfb 1e-18
 cavg xdut.avg 0 1e-18
 
-.nodeset v(outp)={0.375*vdd} v(outn)={0.375*vdd} v(inp)={0.375*vdd} v(inn)={0.375*vdd}
+.nodeset v(outp)={vdd*11/29} v(outn)={vdd*11/29} v(inp)={vdd*11/29} v(inn)={vdd*11/29}
 
 * start-up state: outputs and inputs at VDD, stage-1 outputs and cmfb at ground
 .ic v(outp)={vdd} v(outn)={vdd} v(inp)={vdd} v(inn)={vdd} v(xdut.d1p)=0 v(xdut.d1n)=0 v(xdut.cmfb)=0

@@ -2,7 +2,7 @@ switches block testbench: tgate, ctrl, trim_cap and vcm_ref
 
 vdd vdd 0 {vdd}
 vref vdd_ref 0 {vdd}
-vcm cm 0 {0.375*vdd}
+vcm cm 0 {vdd*11/29}
 
 * Reference
 xref vcm_out vdd_ref 0 vcm_ref
@@ -97,8 +97,8 @@ cw_b0 b0 0 50f $ wire load
 cw_b0b b0b 0 50f $ wire load
 
 * Measured Cf, seven more on the bit drives
-vout out 0 dc {0.375*vdd} ac 1
-vx x 0 {0.375*vdd}
+vout out 0 dc {vdd*11/29} ac 1
+vx x 0 {vdd*11/29}
 xcf out x b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd 0 trim_cap
 xcf2 cm cm b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd 0 trim_cap
 xcf3 cm cm b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd 0 trim_cap
@@ -109,15 +109,15 @@ xcf7 cm cm b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd 0 trim_cap
 xcf8 cm cm b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd 0 trim_cap
 
 * Unit tgate, on-resistance
-vron_a ron_a 0 {0.375*vdd}
-vron_b ron_b 0 {0.375*vdd+1m}
+vron_a ron_a 0 {vdd*11/29}
+vron_b ron_b 0 {vdd*11/29+1m}
 xron ron_a ron_b vdd 0 vdd 0 tgate
 
 * Unit tgate, capacitance at b when on and when off
-vcon con_b 0 dc {0.375*vdd} ac 1
+vcon con_b 0 dc {vdd*11/29} ac 1
 rcon con_a cm 1g
 xcon con_a con_b vdd 0 vdd 0 tgate
-vcoff coff_b 0 dc {0.375*vdd} ac 1
+vcoff coff_b 0 dc {vdd*11/29} ac 1
 rcoff coff_a cm 1g
 xcoff coff_a coff_b 0 vdd vdd 0 tgate
 

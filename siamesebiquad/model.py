@@ -190,7 +190,7 @@ def nominal_parameters(**changes):
     """The tt set from the spice files, with any field replaced by name."""
     nominal = Parameters(
         ri_lp=6235.0, rq_lp=4885.0, rw1_lp=7248.0, rw2_lp=7819.0,
-        ri_pp=131480.0, rq_pp=91430.0, rw_pp=129322.0, rc=32451.0, rz=740.0,
+        ri_pp=131480.0, rq_pp=91430.0, rw_pp=129322.0, rc=32451.0, rz=800.0,
         r_scale=1.0,
         tgate_ohm=170.0,
         switches={"ri_lp": 4, "rq_lp": 6, "rw1_lp": 4, "rw2_lp": 4, "ri_pp": 1, "rq_pp": 1, "rw_pp": 1, "rc": 1},

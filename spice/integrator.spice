@@ -1,5 +1,5 @@
 * integrator: opamp, two trim_cap, phase-lead Rz
-.subckt integrator sp sn outp outn vcm ib b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd vss rz=740
+.subckt integrator sp sn outp outn vcm ib b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd vss rz=800
 
 * amplifier, inverting on both sides
 xamp sn sp outp outn vcm ib b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd vss opamp

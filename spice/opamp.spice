@@ -145,15 +145,16 @@ xccmp outp avg sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.3 pF
 xccmn outn avg sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.3 pF
 
 * common-mode error amplifier
-* Two tails with a light degeneration between them. The loop's correction of a current error
-* between the tails and the loads is its gain, so the degeneration is small and the crossover is
-* set by the CMFB capacitors. Short pair devices, each in its own well on its source, keep the
-* tails in saturation at ss, 1.71 V, -40 C. The tails follow the main tail's bias, and 4.12 rather
-* than 4 units centres the output common mode over the corners.
+* Two tails with a degeneration between them. The loop's correction of a current error between
+* the tails and the loads is its gain, so the degeneration is kept to about the pair's own 1/gm,
+* just enough for the common-mode margin at ss_cold_low, code 0 (design notes). Short pair
+* devices, each in its own well on its source, keep the tails in saturation at ss, 1.71 V, -40 C.
+* The tails follow the main tail's bias, and 4.12 rather than 4 units centres the output common
+* mode over the corners.
 xmcmtaila cmsa pb vdd vdd sky130_fd_pr__pfet_01v8 w=10.3 l=0.5 ad=1.4935 as=1.4935 pd=10.59 ps=10.59 mult=32 m=32 $ 4.12 tail units, 32 fingers
 xmcmtailb cmsb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10.3 l=0.5 ad=1.4935 as=1.4935 pd=10.59 ps=10.59 mult=32 m=32 $ 4.12 tail units, 32 fingers
-xrcma cmsa cmsc vss sky130_fd_pr__res_high_po w=1.41 l=1 $ about 0.3 kOhm a half
-xrcmb cmsb cmsc vss sky130_fd_pr__res_high_po w=1.41 l=1
+xrcma cmsa cmsc vss sky130_fd_pr__res_high_po w=1.41 l=6 $ about 1.4 kOhm a half, 4 deg of common-mode margin at ss_cold_low
+xrcmb cmsb cmsc vss sky130_fd_pr__res_high_po w=1.41 l=6
 xmcma cmfb avg cmsa cmsa sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=32 m=32 $ 160/0.15 in 32 fingers, weak inversion
 xmcmb cmdum vcm cmsb cmsb sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=32 m=32 $ 160/0.15 in 32 fingers, weak inversion
 
