@@ -276,6 +276,43 @@ Residual lag with the larger pair
    fast_hot (schematic), so the codes each corner trims to are within the
    10 mrad budget.
 
+Crossings after the first full run
+   The first full ``make signoff`` of the re-sized, redrawn opamp (commit
+   0199402, extracted opamp) met every row of ``signoff/siamesebiquad.toml``
+   but one, and ``signoff/crossings.toml`` missed three rows beside its
+   arithmetic one: ``crossing_lp_f3db`` read 7.888 MHz at ff_lowv_hot
+   (code 26, limit 7.875), ``crossing_cm_loop_pm`` 54.97 degrees at
+   ss_cold_low (polyphase int2, code 0, limit 55) and
+   ``crossing_swing_thd_hot`` -74.93 dB at ff_lowv_hot (limit -75). The
+   ``integrator`` bench read -26.6, -20.1 and -12.4 mrad at codes 0, 14 and
+   31 at fast_hot, so the residual lag at the code fast_hot trims to was
+   about -14 mrad against the 10 mrad budget. Three changes, each run at the
+   one crossing it concerns (extracted opamp, ``signoff sim ... --samples
+   0``), mend them:
+
+   * Rz from 740 to 800 Ohm: lowpass corner 7.706 MHz at ff_lowv_hot
+     (code 27) and -22.5, -14.6 and -5.3 mrad at codes 0, 14 and 31 at
+     fast_hot; the common-mode margin at ss_cold_low moved only to 55.09
+     degrees.
+   * The error amplifier's degeneration from l = 1 to l = 6 um, about 0.3
+     to 1.4 kOhm a half: 56.93 degrees at l = 3 and 59.34 at l = 6 at
+     ss_cold_low. Its correction of a tail-to-load current error falls
+     (``opamp`` bench, -2.10 mV/uA at ss_cold_low on the schematic).
+   * vcm from 3/8 to 11/29 of VDD (0.379, 7 mV more at 1.71 V): THD at
+     ff_lowv_hot -75.96 dB alone. An output NMOS of 30 fingers instead of
+     20 gave -76.10 dB on the same run, but needs the nfet row redrawn.
+     At the bottom of the swing the output device is not far into triode
+     (a DC sweep of the device alone at ff, 85 C, 700 uA reads 17 mV more
+     Vgs at 0.133 V than at 0.6 V), but its output conductance rises
+     there, and the stage's gain with it falls; a few millivolts of Vds
+     are worth about a decibel.
+
+   With all three the ``swing`` bench reads -76.18 dB at ff_lowv_hot, the
+   loop margins at ss_cold_low read 60.69 and 59.12 degrees, the search
+   finds code 27 at ff_lowv_hot with 7.706 MHz and 2.014 MHz, and the
+   ``opamp`` bench's least tail margin is 102.3 mV at ss_cold_low and
+   116.3 mV at slow_cold with the input 50 mV high (schematic).
+
 Opamp, earlier entries
 ----------------------
 
@@ -548,6 +585,15 @@ Operating point at tight tolerances
    from which the tight run converges directly, and refuses a tight run that
    still falls back. ``loopgain`` shares the same path (``run_steady``,
    ``read_nodes`` and ``nodeset_text`` in ``siamesebiquad/spice.py``).
+
+Common-mode settling under mismatch
+   The first ``cm_startup_mismatch`` run of the re-sized opamp (full run of
+   commit 0199402) gave no value for 12 of its 90 samples: at the default
+   reltol (1e-3, about 0.6 mV on these nodes) the outputs wandered by up to
+   2.6 mV from step to step at slow_cold, and the bench's 1 mV settling test
+   refused them. ``benches/cm_mismatch.sp`` now runs at reltol 1e-4, where
+   they hold within 0.15 mV from 2 to 8 us, and all 30 samples at
+   slow_cold settle (worst 5.84 mV, one run at commit 07d907e).
 
 Harmonics above those fitted
    The first ``swing`` fit carried 15 harmonics and refused any capture whose

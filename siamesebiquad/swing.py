@@ -8,6 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from .distortion import COUNTED, thd
 from .errors import MeasurementError, SimulationError, TrimError
 from .measure import check_capture
@@ -37,6 +39,53 @@ MAX_STEP_S = 1e-9
 TOLERANCES = "reltol=1e-6 vntol=1e-9 abstol=1e-15"
 CHANNELS = ("i", "q")
 VECTORS = ["in_i", "out_i", "outp_i", "outn_i", "in_q", "out_q", "outp_q", "outn_q"]
+SIDES = ("p", "n")
+# the int2 opamp of each channel drives the macro's outputs
+INT2 = {"i": "xdut.xchi.xint2.xamp", "q": "xdut.xchq.xint2.xamp"}
+NFET = "sky130_fd_pr__nfet_01v8"
+
+
+def output_devices(netlist):
+    """Instance names of the opamp's output NMOS, the nfet with drain out[pn] and gate d1[pn].
+
+    Read from the netlist the bench simulates, schematic or extracted, so that the swing run can
+    save their Vds and Vdsat. Each side must have exactly one.
+    """
+    path = Path(netlist)
+    if not path.is_file():
+        raise MeasurementError(f"netlist {path} does not exist")
+    inside, found = False, {side: [] for side in SIDES}
+    for raw in path.read_text(errors="replace").splitlines():
+        tokens = raw.split()
+        if not tokens:
+            continue
+        key = tokens[0].lower()
+        if key == ".subckt":
+            inside = len(tokens) > 1 and tokens[1].lower() == "opamp"
+        elif key == ".ends":
+            inside = False
+        elif inside and key.startswith("x") and len(tokens) >= 6 and tokens[5].lower() == NFET:
+            drain, gate, source = (token.lower() for token in tokens[1:4])
+            for side in SIDES:
+                if (drain, gate, source) == (f"out{side}", f"d1{side}", "vss"):
+                    found[side].append(key)
+    for side, names in found.items():
+        if len(names) != 1:
+            raise MeasurementError(
+                f"netlist {path}: the opamp has {len(names)} nfet instances with drain out{side}, gate d1{side}"
+                f" and source vss, where the output device should be one"
+            )
+    return {side: names[0] for side, names in found.items()}
+
+
+def headroom_vectors(devices):
+    """(name, expression) of Vds - Vdsat of the four output devices that drive outI and outQ."""
+    vectors = []
+    for channel in CHANNELS:
+        for side in SIDES:
+            device = f"@m.{INT2[channel]}.{devices[side]}.m{NFET}"
+            vectors.append((f"room{side}_{channel}", f"{device}[vds] - {device}[vdsat]"))
+    return vectors
 
 
 def max_step():
@@ -90,9 +139,12 @@ wrdata gain hi hq
 """
 
 
-def tone_deck(case, header, netlist, code, drive, step):
+def tone_deck(case, header, netlist, code, drive, step, devices):
     """Transient at full swing, tight tolerances, settling and then whole cycles of the tone."""
     period = 1.0 / case.freq
+    rooms = headroom_vectors(devices)
+    saved = " ".join(f"@m.{INT2[channel]}.{devices[side]}.m{NFET}[{item}]"
+                     for channel in CHANNELS for side in SIDES for item in ("vds", "vdsat"))
     stop = case.settle_s + CYCLES * period
     return deck_head(f"swing tone: mode {case.mode} at {case.freq:g} Hz", header, netlist, case.mode, code) + f"""
 * Q lags I by a quarter cycle and starts from zero, so the tight operating point
@@ -109,7 +161,7 @@ vqn inqn_s cm dc 0 sin(0 {{-drive/2}} {case.freq:g} {period / 4:.9g})
 .control
 set wr_singlescale
 set wr_vecnames
-save inip_s inin_s inqp_s inqn_s outip outin outqp outqn
+save inip_s inin_s inqp_s inqn_s outip outin outqp outqn {saved}
 tran {step:.6g} {stop:.9g} 0 {step:.6g}
 let in_i = v(inip_s) - v(inin_s)
 let out_i = v(outip) - v(outin)
@@ -120,12 +172,14 @@ let outn_i = v(outin)
 let outp_q = v(outqp)
 let outn_q = v(outqn)
 wrdata swing {' '.join(VECTORS)}
+{chr(10).join(f"let {name} = {expression}" for name, expression in rooms)}
+wrdata room {' '.join(name for name, _ in rooms)}
 .endc
 .end
 """
 
 
-def run_case(case, folder, header, netlist, vdd, code, step):
+def run_case(case, folder, header, netlist, vdd, code, step, devices):
     work = folder / case.name
     work.mkdir(exist_ok=True)
     spiceinit(work)
@@ -145,9 +199,13 @@ def run_case(case, folder, header, netlist, vdd, code, step):
 
     # tone at full swing
     deck = work / "swing.sp"
-    deck.write_text(tone_deck(case, header, netlist, code, drive, step))
+    deck.write_text(tone_deck(case, header, netlist, code, drive, step, devices))
     run_steady(deck, work)
     data = read_wrdata(work / "swing", VECTORS)
+    rooms = [name for name, _ in headroom_vectors(devices)]
+    room = read_wrdata(work / "room", rooms)
+    if len(room["scale"]) != len(data["scale"]) or not np.array_equal(room["scale"], data["scale"]):
+        raise MeasurementError(f"{case.name}: the headroom capture does not share the swing capture's time points")
     result = {"drive": drive, "gain": smallest, "seconds": (middle - started, time.monotonic() - middle)}
     for channel in CHANNELS:
         signals = {key: data[f"{key}_{channel}"] for key in ("in", "out", "outp", "outn")}
@@ -161,6 +219,10 @@ def run_case(case, folder, header, netlist, vdd, code, step):
         result[channel] = figures
     window = data["scale"] >= case.settle_s
     result["low"] = min(float(data[f"{side}_{channel}"][window].min()) for side in ("outp", "outn") for channel in CHANNELS)
+    values = np.concatenate([room[name][window] for name in rooms])
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{case.name}: the output devices' Vds - Vdsat is not finite")
+    result["room"] = float(values.min())
     return result
 
 
@@ -168,9 +230,10 @@ def main():
     folder, header, netlist, vdd = bench_setup()
     try:
         step = max_step()
+        devices = output_devices(netlist)
         trimmed = trim_search(folder, header, netlist, vdd)
         with ThreadPoolExecutor(len(CASES)) as pool:
-            futures = {case.name: pool.submit(run_case, case, folder, header, netlist, vdd, trimmed.code, step)
+            futures = {case.name: pool.submit(run_case, case, folder, header, netlist, vdd, trimmed.code, step, devices)
                        for case in CASES}
             results = {name: future.result() for name, future in futures.items()}
     except (MeasurementError, SimulationError, TrimError, OSError) as error:
@@ -187,6 +250,7 @@ def main():
         print(f"thd_{case.name}_db = {worst[case.name]:.2f}")
         print(f"drive_{case.name}_v = {result['drive']:.4f}")
         print(f"low_{case.name}_v = {result['low']:.4f}")
+        print(f"room_{case.name}_mv = {1e3 * result['room']:.1f}")
         for channel in CHANNELS:
             figures = result[channel]
             label = f"{case.name}_{channel}"

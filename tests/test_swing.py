@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -197,7 +198,9 @@ def test_max_step_only_tightens(monkeypatch):
 
 def test_tone_deck_tolerances_and_window():
     case = swing.CASES[0]
-    deck = swing.tone_deck(case, "header.spice", "cells.spice", 17, 1.05, 1e-9)
+    deck = swing.tone_deck(case, "header.spice", "cells.spice", 17, 1.05, 1e-9, {"p": "xmoutp", "n": "xmoutn"})
+    assert "@m.xdut.xchi.xint2.xamp.xmoutn.msky130_fd_pr__nfet_01v8[vdsat]" in deck
+    assert "wrdata room roomp_i roomn_i roomp_q roomn_q" in deck
     assert ".options reltol=1e-6 vntol=1e-9 abstol=1e-15" in deck
     assert ".param mode=1 code=17" in deck
     stop = case.settle_s + swing.CYCLES / case.freq
@@ -207,3 +210,29 @@ def test_tone_deck_tolerances_and_window():
 
 def test_drift_limit_sits_below_the_budget():
     assert MAX_DRIFT_DB <= swing.LIMIT_DB - 20
+
+
+# the output devices whose Vds - Vdsat the swing run reads
+
+CASES = Path(__file__).parent / "cases" / "swing"
+
+
+def test_output_devices_found_in_the_opamp_only():
+    assert swing.output_devices(CASES / "opamp_outputs.spice") == {"p": "xmoutp", "n": "xm11"}
+
+
+def test_output_devices_refuses_two_on_one_side():
+    with pytest.raises(MeasurementError, match="2 nfet instances with drain outp"):
+        swing.output_devices(CASES / "opamp_two_outputs.spice")
+
+
+def test_output_devices_refuses_a_missing_netlist(tmp_path):
+    with pytest.raises(MeasurementError, match="does not exist"):
+        swing.output_devices(tmp_path / "none.spice")
+
+
+def test_headroom_vectors_name_the_int2_devices():
+    vectors = dict(swing.headroom_vectors({"p": "xmoutp", "n": "xm11"}))
+    device = "@m.xdut.xchq.xint2.xamp.xm11.msky130_fd_pr__nfet_01v8"
+    assert vectors["roomn_q"] == f"{device}[vds] - {device}[vdsat]"
+    assert len(vectors) == 4
