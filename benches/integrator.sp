@@ -1,4 +1,5 @@
-* integrator: phase error at 7.5 MHz of the lowpass int2 integrator at codes 0, 14, 31
+* integrator: phase error at 7.5 MHz of the lowpass int2 integrator at every code, so that the
+* code each corner trims to (the trimmed bench) can be read off
 .include spice/integrator.spice
 .param code=0
 .param bit4 = {floor(code/16) - 2*floor(code/32)}
@@ -65,7 +66,7 @@ itl vdd tl 200u
 
 .control
 save outp outn inp inn
-foreach code 0 14 31
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam code = $code
   reset
   ac lin 1 7.5meg 7.5meg

@@ -16,7 +16,9 @@ vqn inqn_s cm dc 0 sin(0 -0.125 7.5meg 0 0 -90)
 set wr_singlescale
 set wr_vecnames
 save inip_s inin_s inqp_s inqn_s outip outin outqp outqn
-tran 0.5n 0.9u 0 1n
+* 2 ns is 67 points a cycle; against 1 ns it moves the lag by 0.045 deg (about 0.03 LSB) and
+* takes two thirds of the time (design notes)
+tran 1n 0.9u 0 2n
 let in_i = v(inip_s) - v(inin_s)
 let out_i = v(outip) - v(outin)
 let in_q = v(inqp_s) - v(inqn_s)

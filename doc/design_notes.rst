@@ -595,6 +595,21 @@ Common-mode settling under mismatch
    they hold within 0.15 mV from 2 to 8 us, and all 30 samples at
    slow_cold settle (worst 5.84 mV, one run at commit 07d907e).
 
+Trim tone step
+   The full run of commit b276564 took 917 s for
+   ``signoff/siamesebiquad.toml``, 302 s for the crossings and 29 s for the
+   opamp, which with the layout and the unit tests came near the 20 minutes
+   that CI may take. The 33 trim searches of the macro's configuration
+   (three corners and 30 samples, about 90 s each) filled its first 390 s,
+   and ``swing``, queued last, ran from 623 to 799 s. Each tone transient
+   ran 0.9 us at a 1 ns maximum step, and ngspice took every step at that
+   maximum (909 points). At 2 ns the lag of one tone run (tt, sample 5,
+   code 12, extracted opamp) moved from 88.734 to 88.779 degrees for outI,
+   0.045 degrees or about 0.03 LSB, and the run took 7.0 s instead of
+   10.9 s; at 4 ns it moved 0.23 degrees. ``benches/trim_tone.sp`` now
+   steps 2 ns; ``trimmed`` at tt then found code 13 with 7.4509 MHz,
+   1.9578 MHz and 36.251 dB, as before, and 0.332 against 0.300 LSB.
+
 Harmonics above those fitted
    The first ``swing`` fit carried 15 harmonics and refused any capture whose
    misfit exceeded -90 dB of the tone. With the old Miller wiring, the odd
