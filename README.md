@@ -27,118 +27,139 @@ zero-IF. One 5-bit code on all eight feedback capacitors is set on the tester.
 
 ## Results
 
-The opamp is drawn (`layout/opamp.py`, 217.8 x 195.9 um, 42,657 um2) and every
-row of `signoff/siamesebiquad.toml` simulates its extracted netlist in all
-four positions, with Magic's fingers merged into instances of the finger's
-width and a multiplier (`layout/merge_fingers.py`). The extracted column is
-`signoff run signoff/siamesebiquad.toml` in the CI run of commit acf3d4b on a
-clean clone on this machine. The schematic column is `signoff sim` of
-`trimmed`, `loopgain` and `opamp` with `--schematic` on the sources of commit
-6ea4255, whose circuits are those of acf3d4b; a row marked "not run" was not
-run on the schematic. The datasheet (`doc/datasheet.md`) gives every row with
-its corner. Corners are listed as tt / slow_cold / fast_hot. Both columns come
-from the low-Vt opamp. The opamp on standard devices, drawn at commit 023769f,
-has so far been run only through `signoff run signoff/opamp.toml`.
+The opamp is drawn (`layout/opamp.py`, 217.8 x 195.9 um, 42,657 um2) on the
+specification's four devices only (`nfet_01v8`, `pfet_01v8`, `res_high_po`,
+`cap_mim_m3_1`; `tests/test_devices.py` reads every netlist in `spice/`), and
+every row of `signoff/siamesebiquad.toml` simulates its extracted netlist in
+all four positions, with Magic's fingers merged into instances of the
+finger's width and a multiplier (`layout/merge_fingers.py`). The extracted
+column is `make signoff` on the sources of commit b276564 on this machine
+(SIGNOFF PASS for the macro and the opamp, SIGNOFF OPEN for the crossings on
+their arithmetic row only). The schematic column is `signoff sim` of
+`trimmed`, `loopgain` and `opamp` with `--schematic` on the sources of
+commit 6540a3e, whose circuits are those of b276564 (its trim tone steps
+2 ns, see the design notes); a row marked "not run" was not run on the
+schematic. The datasheet (`doc/datasheet.md`) gives every row with its
+corner. Corners are listed as tt / slow_cold / fast_hot.
 
 | Row | Limit | Schematic | Extracted opamp | Bench |
 |---|---|---|---|---|
-| image attenuation, nominal code 14 | at least 30 dB | not run | 36.38 dB (tt) | `function` |
-| lowpass -3 dB frequency, nominal code 14 | 7.125 to 7.875 MHz | not run | 7.260 MHz (tt) | `function` |
-| trim code found by the search | | 13 / 3 / 29 | 13 / 2 / 28 | `trimmed` |
-| image attenuation after trim | at least 30 dB | 36.11 dB worst (tt) | 36.08 dB worst (slow_cold) | `trimmed` |
-| image attenuation, 30 mismatch samples | at least 27 dB | not run | 35.37 dB worst (tt, sample 2) | `trimmed` |
-| lowpass -3 dB frequency after trim | 7.125 to 7.875 MHz | 7.25 to 7.40 MHz | 7.40 to 7.54 MHz | `trimmed` |
-| polyphase centre after trim | 1.9 to 2.1 MHz | 1.928 to 1.961 MHz | 1.956 to 1.988 MHz | `trimmed` |
-| search error | at most 1 LSB | 0.44 LSB (tt) | 0.40 LSB (slow_cold) | `trimmed` |
-| output offset I, Q (3 sigma, 30 samples) | at most 20 mV | not run | 15.70 mV, 13.59 mV | `offset` |
-| opamp loop phase margin | at least 55 deg | 77.6 deg (fast_hot) | 75.7 deg (fast_hot) | `loopgain` |
-| CMFB loop phase margin | at least 55 deg | 69.6 deg (fast_hot) | 69.7 deg (fast_hot) | `loopgain` |
-| opamp alone in int2, polyphase (own row) | at least 55 deg | | 69.7 deg (fast_hot, `signoff/opamp.toml` in the same CI run) | `opamp_loop` |
-| output common-mode error after start-up | at most 50 mV | not run | 3.40 mV (tt) | `startup` |
-| the same, 30 mismatch samples at each corner (own row) | at most 50 mV | not run | 18.96 mV (tt, sample 1) | `cm_mismatch` |
-| power, both channels | at most 16 mW | not run | 11.28 mW | `power` |
-| input-referred noise (stretch) | at most 150 uV | not run | 117.6 uV | `noise` |
-| model against transistors, image | at most 1.5 dB | | 0.23 dB worst (slow_cold) | `model` |
+| image attenuation, nominal code 14 | at least 30 dB | not run | 36.42 dB (tt) | `function` |
+| lowpass -3 dB frequency, nominal code 14 | 7.125 to 7.875 MHz | not run | 7.309 MHz (tt) | `function` |
+| trim code found by the search | | 14 / 3 / 29 | 13 / 3 / 27 | `trimmed` |
+| image attenuation after trim | at least 30 dB | 36.16 dB worst (fast_hot) | 36.06 dB worst (fast_hot) | `trimmed` |
+| image attenuation, 30 mismatch samples | at least 27 dB | not run | 35.49 dB worst (tt, sample 27) | `trimmed` |
+| lowpass -3 dB frequency after trim | 7.125 to 7.875 MHz | 7.238 to 7.402 MHz | 7.345 to 7.702 MHz | `trimmed` |
+| polyphase centre after trim | 1.9 to 2.1 MHz | 1.922 to 1.960 MHz | 1.932 to 2.017 MHz | `trimmed` |
+| search error | at most 1 LSB | 0.37 LSB (tt) | 0.39 LSB (slow_cold) | `trimmed` |
+| output offset I, Q (3 sigma, 30 samples) | at most 20 mV | not run | 7.49 mV, 7.20 mV | `offset` |
+| opamp loop phase margin | at least 55 deg | 68.2 deg (fast_hot) | 64.8 deg (fast_hot) | `loopgain` |
+| CMFB loop phase margin | at least 55 deg | 69.3 deg (fast_hot) | 64.4 deg (fast_hot) | `loopgain` |
+| opamp alone in int2, polyphase (own row) | at least 55 deg | | 64.4 deg (fast_hot, `signoff/opamp.toml` in the same run) | `opamp_loop` |
+| output common-mode error after start-up | at most 50 mV | not run | 3.97 mV (tt) | `startup` |
+| the same, 30 mismatch samples at each corner (own row) | at most 50 mV | not run | 13.55 mV (fast_hot, sample 12) | `cm_mismatch` |
+| THD at 1.0 V peak differential (own row) | at most -80 dB | not run | -81.59 dB (slow_cold) | `swing` |
+| power, both channels | at most 16 mW | not run | 11.32 mW | `power` |
+| input-referred noise (stretch) | at most 150 uV | not run | 119.7 uV | `noise` |
+| model against transistors, image | at most 1.5 dB | | 0.17 dB worst (slow_cold) | `model` |
 
 Image figures are the worse of outI and outQ, and the lowpass corner and
 polyphase centre are read from the channel farther from its target. The
 `model` row compares the Python model (`siamesebiquad/model.py`), fed by
 block simulations at the corner, with the transistors at the code their own
-search finds. The model's lowpass corner and polyphase centre run about 3%
-below the transistors' (design notes).
+search finds. The model's lowpass corner runs 1.7 to 4.9% and its polyphase
+centre 0.8 to 3.7% below the transistors' (`model_capacitance` in
+`signoff/pending`). The model's output offset, 9.92 mV at tt, stands beside
+the `offset` bench's 7.49 mV at 3 sigma (same run); the model still types
+its pair size and coefficient (`model_offset` in `signoff/pending`).
 
-At the crossings of `signoff/crossings.toml` (the same CI run, extracted
-opamp) the search finds codes 27, 31 (saturated, 2.56 LSB short) and 0
-(saturated, 0.72 LSB) at ff_lowv_hot, ss_cold_low and ff_hot_high, with the
-lowpass corner at 7.65, 7.73 and 7.29 MHz, the polyphase centre at 2.012,
-2.051 and 1.923 MHz, loop margins of 77.6 degrees or more, common-mode margins
-of 70.2 degrees or more and a common-mode error of 3.3 mV or less. The rows
-not met and the parts not built yet are in `signoff/pending`, which CI prints.
+At the crossings of `signoff/crossings.toml` (the same run, extracted
+opamp) the search finds codes 27, 31 (saturated, 3.78 LSB short) and 0
+(saturated, 1.61 LSB short) at ff_lowv_hot, ss_cold_low and ff_hot_high,
+with the lowpass corner at 7.706, 7.750 and 7.411 MHz, the polyphase centre
+at 2.014, 2.055 and 1.925 MHz and the image at 35.64 dB or more. The loop
+margins are 60.7 degrees or more (ss_cold_low), the common-mode margins
+59.1 degrees or more (ss_cold_low), the common-mode error after start-up
+3.71 mV or less, and THD at full swing -83.06 dB at ss_cold_low and
+-76.18 dB at ff_lowv_hot (limits -80 and -75 dB). The rows not met and the
+parts not built yet are in `signoff/pending`, which CI prints.
 
 Schematic and extracted opamp side by side at the three corners:
 
 | Figure | Schematic tt / slow_cold / fast_hot | Extracted tt / slow_cold / fast_hot |
 |---|---|---|
-| loaded GBW after trim (MHz) | 137.0 / 141.8 / 126.4 | 127.7 / 135.7 / 118.9 |
-| opamp DC gain, 3 kOhm load (dB) | 69.3 / 72.0 / 65.0 | 69.3 / 72.0 / 65.1 |
-| loop_pm (deg) | 83.6 / 88.6 / 77.6 | 81.0 / 85.1 / 75.7 |
-| cm_loop_pm (deg) | 75.5 / 80.7 / 69.6 | 75.2 / 80.2 / 69.7 |
-| image after trim (dB) | 36.11 / 36.20 / 36.15 | 36.21 / 36.08 / 36.12 |
-| lp_f3db after trim (MHz) | 7.372 / 7.254 / 7.404 | 7.396 / 7.454 / 7.537 |
-| pp_centre after trim (MHz) | 1.956 / 1.928 / 1.961 | 1.956 / 1.973 / 1.988 |
+| loop_pm (deg) | 70.6 / 72.8 / 68.2 | 66.7 / 68.7 / 64.8 |
+| cm_loop_pm (deg) | 73.2 / 76.1 / 69.3 | 68.1 / 70.9 / 64.4 |
+| image after trim (dB) | 36.26 / 36.18 / 36.16 | 36.25 / 36.33 / 36.06 |
+| lp_f3db after trim (MHz) | 7.238 / 7.271 / 7.402 | 7.451 / 7.345 / 7.702 |
+| pp_centre after trim (MHz) | 1.922 / 1.931 / 1.960 | 1.958 / 1.932 / 2.017 |
 
-The schematic GBW and DC gain are from the `opamp` bench at the code each
-corner trims to on the schematic (13, 3 and 29); the extracted ones are
-printed by the `model` bench from `benches/model_blocks.sp` with the int1
-lowpass load at the extracted run's codes (13, 2 and 28). The low-Vt opamp's
-wiring capacitance was 2299 fF in all (`signoff run signoff/opamp.toml`, pex
-figure). The opamp on standard devices has 4194 fF, and `opamp_loop` reads
-60.0 deg at fast_hot, its worst corner, and up to 63.4 deg at the others, in
-one `signoff run signoff/opamp.toml` of commit 023769f, which passed.
+The loaded GBW after trim, printed by the `model` bench from
+`benches/model_blocks.sp` with the int1 lowpass load at the extracted run's
+codes (13, 3 and 27), is 128.6, 137.6 and 117.1 MHz, within 8.5% of their
+mean against the plan's 15%, and the DC gain into that load 69.8, 74.9 and
+63.0 dB (extracted opamp, same run). On the schematic the search finds
+codes 14 and 29 at tt and fast_hot, where the extracted opamp finds 13 and
+27, and the lowpass corner after trim sits 1 to 4% lower. The opamp's wiring capacitance is 4193 fF in all
+(`signoff run signoff/opamp.toml`, pex figure, same run).
+
+At the code each corner trims to, the int2 residual lag at 7.5 MHz (the
+`integrator` bench at every code, extracted opamp, commit 6540a3e) is
+-0.06 mrad at tt (code 13), +2.84 mrad at slow_cold (code 3) and
+-7.51 mrad at fast_hot (code 27), inside the plan's 10 mrad. Over all 32
+codes it runs from -11.4 to +15.1 mrad at tt, -1.1 to +36.5 mrad at
+slow_cold and -22.5 to -5.4 mrad at fast_hot; those ends are codes the
+search does not reach at those corners.
 
 Records too long for CI use the model: `make model-records` writes
-`doc/model_records.md`. Its figures are from commit b7eac61, with the opamp
-before this repair, and have not been made again since. 1000 mismatch samples
-at tt, each trimmed by the search on itself, gave 100% yield against both 27
-and 30 dB (worst 35.38 dB).
+`doc/model_records.md`. Its figures are from commit b7eac61, with an opamp
+two designs back, and have not been made again since (issue of the
+room-temperature trim). 1000 mismatch samples at tt, each trimmed by the
+search on itself, gave 100% yield against both 27 and 30 dB (worst
+35.38 dB).
 
 ### Common mode and tail headroom
 
 The opamp's common-mode loop corrects a current error between its tails and
-its loads through a lightly degenerated low-Vt error amplifier. The `opamp`
-bench (schematic, commit 6ea4255, `make blocks` and the same bench from
+its loads through an error amplifier of 32 standard 5/0.15 um fingers a side
+with about 1.4 kOhm of degeneration a half. The `opamp` bench (schematic,
+commit 6540a3e, `make blocks` and the same bench from
 `signoff/crossings.toml`) injects 1 uA into both stage-1 outputs and reads
-the output shift, and it reads each tail's Vsd - Vdsat with the input common
-mode 50 mV above vcm:
+the output shift, reads each tail's Vsd - Vdsat with the input common mode
+50 mV above vcm (now 11/29 of VDD), and reads the DC gain into 2.5 kOhm:
 
-| Figure | tt | slow_cold | fast_hot | ss_cold_low | Before the repair (commit 2c4240e) |
-|---|---|---|---|---|---|
-| output shift for 1 uA (mV) | -1.86 | -1.93 | -1.85 | -1.59 | -13.46, -9.48, -13.78, -6.57 |
-| correction against commit 2c4240e | 7.2x | 4.9x | 7.4x | 4.1x | |
-| least tail margin, input 50 mV high (mV) | 325 | 139 | 484 | 119 | 202, -101, 417, -111 |
-| DC gain, 3 kOhm loads (dB) | 69.3 | 72.0 | 65.0 | 71.5 | 70.0, 76.3, 61.9, 75.8 |
+| Figure | tt | slow_cold | fast_hot | ss_cold_low | ff_lowv_hot | ff_hot_high |
+|---|---|---|---|---|---|---|
+| output shift for 1 uA (mV) | -2.72 | -2.70 | -2.84 | -2.10 | -2.93 | -3.63 |
+| least tail margin, input 50 mV high (mV) | 359.8 | 116.3 | 591.6 | 102.3 | 472.7 | 610.0 |
+| input pair above saturation (mV) | 278.9 | 346.3 | 199.9 | 344.8 | 143.0 | 201.1 |
+| DC gain, 2.5 kOhm loads (dB) | 68.8 | 73.9 | 61.9 | 73.7 | 61.5 | 61.9 |
+| output common-mode error (mV) | 3.95 | 2.95 | 3.19 | 2.58 | 2.90 | 3.63 |
 
-The input pair keeps at least 108 mV above saturation at every corner and
-crossing (ff_lowv_hot is the least). Over mismatch, the output common-mode
-error of each opamp (the `cm_mismatch` bench, extracted opamp, 30 samples,
-one opamp's figure against the sample's vcm) spreads as follows:
+The tail margins meet the plan's 100 mV at slow_cold and at ss_cold_low,
+and the DC gain its 60 dB at every corner and crossing. Before the repair
+(commit 2c4240e, the standard-device opamp before the low-Vt one) the same bench read
+-101 and -111 mV of tail margin at slow_cold and ss_cold_low.
 
-| Corner | Worst sample of the four opamps | 3 sigma of one opamp, worst position | Mean | Run |
+Over mismatch, the output common-mode error of each opamp (the `cm_mismatch`
+bench, extracted opamp, 30 samples, one opamp's figure against the sample's
+vcm; 3 sigma from the samples' standard deviation) spreads as follows:
+
+| Corner | Worst sample of the four opamps | 3 sigma of one opamp, worst position | Largest mean | Run |
 |---|---|---|---|---|
-| tt | 18.96 mV | 16.1 mV | 2.6 mV | `cm_startup_mismatch` in the CI run of acf3d4b |
-| slow_cold | 18.79 mV | 16.2 mV | 2.3 mV | the same |
-| fast_hot | 18.79 mV | 16.6 mV | 2.1 mV | the same |
-| ss_cold_low | 18.37 mV | 15.9 mV | 2.2 mV | `make cm-mismatch-crossing` at commit acf3d4b |
+| tt | 12.79 mV | 12.2 mV | 4.3 mV | `cm_startup_mismatch` in `make signoff` on the sources of b276564 |
+| slow_cold | 10.67 mV | 11.1 mV | 3.3 mV | the same |
+| fast_hot | 13.55 mV | 13.9 mV | 3.6 mV | the same |
+| ss_cold_low | 10.01 mV | 10.7 mV | 2.9 mV | `make cm-mismatch-crossing` on the sources of 6540a3e |
 
 Every sample holds the locked 50 mV and each 3 sigma spread the plan's
-25 mV. Before the repair one 30-sample run at tt read 21.2 to 108.7 mV
-(commit b500044).
+25 mV.
 
 ## Planted faults
 
 Each fault is a patch in `tests/faults/` that signoff applies to a copy of the
-project; each must fail the check named, and in the CI run of commit acf3d4b
-each did.
+project; each must fail the check named, and in `make signoff` on the sources
+of commit b276564 each did.
 
 | Patch | Slip | Caught by |
 |---|---|---|
@@ -172,23 +193,28 @@ gain run's operating point, found at the default tolerances, is written as
 `.nodeset` lines for the tight run, and a tight run that still falls back is
 refused.
 
-With the drawn opamp extracted in all four positions (`signoff sim ... swing
---samples 0` at slow_cold and, from `signoff/crossings.toml`, at ss_cold_low,
-commit acf3d4b, as `make blocks` runs them), the worse of outI and outQ:
+The bench also prints `room_pp_mv` and `room_lp_mv`, the least Vds - Vdsat
+of the output NMOS of both int2 opamps over the settled window, read from
+the simulated devices (the bench finds them in the netlist it runs as the
+nfet with drain `outp` or `outn` and gate `d1p` or `d1n`). With the drawn
+opamp extracted in all four positions (`make signoff` on the sources of
+commit b276564: the `swing_thd` row at slow_cold and the two crossing rows
+of `signoff/crossings.toml`), the worse of outI and outQ:
 
-| Corner | Code | Polyphase, +2 MHz | Lowpass, 1 MHz | Output, pp / lp | Wall time |
-|---|---|---|---|---|---|
-| slow_cold | 2 | -84.63 dB | -85.34 dB | 1.021 / 1.020 V | 1 min 54 s |
-| ss_cold_low (crossings) | 31, saturated | -85.00 dB | -84.49 dB | 1.021 / 1.020 V | 2 min 0 s |
+| Corner | Code | Polyphase, +2 MHz | Lowpass, 1 MHz | Lowest output, pp / lp | Above Vdsat, pp / lp | Wall time |
+|---|---|---|---|---|---|---|
+| slow_cold | 3 | -81.59 dB | -84.46 dB | 0.141 / 0.142 V | 76.9 / 75.6 mV | 2 min 56 s |
+| ss_cold_low (crossings) | 31, saturated | -83.06 dB | -84.75 dB | 0.141 / 0.141 V | 76.3 / 74.5 mV | 3 min 2 s |
+| ff_lowv_hot (crossings) | 27 | -76.18 dB | -78.31 dB | 0.142 / 0.142 V | 45.7 / 42.8 mV | 2 min 41 s |
 
-On the schematic of commit bb3e3a8, which had the turned Miller arrays but
-the earlier standard-Vt devices, the same bench read -83.50 and -84.34 dB at slow_cold and
--82.26 and -82.83 dB at ss_cold_low, and again the same at ss_cold_low with the
-maximum step halved (`SWING_MAX_STEP_NS=0.5`). With the Miller switches still
-on `zp` it read -55.80 and -59.01 dB at ss_cold_low (design notes). The distortion left
-is odd and rises much faster than the square of the level: at 1.02 V the
-single-ended outputs come down to about 0.12 V at the cold corners, near the
-0.15 V that the NMOS output stages need.
+The limits are -80 dB at the cold corners and -75 dB at ff, 1.71 V, 85 C.
+The wall times are from the run folders of that run, with other benches
+beside them. Each output reached 1.020 or 1.021 V peak differential. The
+distortion left is mostly odd (HD3 -85.5 dB at slow_cold and -78.5 dB at
+ff_lowv_hot, polyphase) and comes from the bottom of the swing, where the
+output NMOS keeps only 43 to 46 mV above its Vdsat at ff_lowv_hot and its
+output conductance rises. Before vcm went from 3/8 to 11/29 of VDD,
+ff_lowv_hot read -74.85 dB with 0.133 V at the bottom (design notes).
 
 ## Run time
 
