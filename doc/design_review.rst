@@ -283,16 +283,18 @@ table say what each run has shown so far.
        ss_cold_low with the input 50 mV high, against 100 mV.
      - high
      - A 1600/0.15 um pair with its well on the tail, tails eight times as
-       wide and vcm at 3/8 of VDD.
+       wide and vcm at 11/29 of VDD.
      - ``opamp`` bench, ``tail_margin_mv`` at slow_cold and ss_cold_low.
    * - W2
      - Each way to close the last 20 to 30 mV costs swing, error-amplifier
        range or noise.
      - high
-     - vcm lowered to 3/8 of VDD, with the swing, the error amplifier and the
-       noise run again.
-     - ``swing`` at slow_cold, ss_cold_low and ff_lowv_hot (``make blocks``);
-       ``noise``; ``opamp`` bench at ff_lowv_hot.
+     - vcm lowered to 3/8 of VDD and raised again to 11/29 for the swing at
+       ff, 1.71 V, 85 C, with the swing, the error amplifier and the noise
+       run again.
+     - ``swing_thd`` at slow_cold and the crossing rows at ss_cold_low and
+       ff_lowv_hot, with the output devices' Vds - Vdsat; ``noise``;
+       ``opamp`` bench at every corner and crossing.
    * - W3
      - With ten standard output fingers the DC gain at ff, 1.71 V, 85 C is
        58.9 dB into 3 kOhm.
@@ -305,7 +307,8 @@ table say what each run has shown so far.
      - medium
      - The pair no wider than the tail budget needs, Rz and the summing
        nodes redone for its capacitance.
-     - ``integrator`` residual lag at codes 0, 14 and 31; ``trimmed``.
+     - ``integrator`` residual lag at every code, read at the code each
+       corner trims to; ``trimmed``.
    * - W5
      - The decks take each device's coefficient from the kit, but the model
        types one that matches neither design.
@@ -441,11 +444,33 @@ U1
    operating point. The whole ``.ci/run`` on a clean clone takes under
    10 minutes of wall time on 8 cores (README, run-time table).
 
-D3 on the repaired opamp
+D3 on the standard-device opamp
+   ``make r6-check`` at commit 6540a3e reads a common-mode margin of
+   24.0 degrees at tt with the CMFB compensation capacitors removed, against
+   68.1 degrees with them.
+
+D3 on the low-Vt opamp
    ``make r6-check`` at commit acf3d4b reads a common-mode margin of
    27.7 degrees at tt with the CMFB compensation capacitors removed, against
    75.2 degrees with them, so the probe sees the loss and the row fails
    without them.
+
+V1 to V3 and W1 to W5, on the standard devices
+   From ``make signoff`` on the sources of commit b276564 (extracted opamp)
+   and the bench runs named in the README (``opamp`` bench on the
+   schematic). V1: ``lp_offset_i`` and ``lp_offset_q`` read 7.49 and
+   7.20 mV at 3 sigma, inside the 11.4 mV budget; the split by device group
+   is in the design notes (``make offset-split`` at commit b013a24, the same
+   pair and loads). V2 and V3 belong to the room-temperature trim and the
+   IIP3 work and are not built yet. W1: least tail margin 116.3 mV at
+   slow_cold and 102.3 mV at ss_cold_low. W2: THD at full swing -81.59,
+   -83.06 and -76.18 dB at slow_cold, ss_cold_low and ff_lowv_hot, with 77,
+   76 and 46 mV above the output devices' Vdsat; noise 119.7 uV. W3: DC gain
+   61.5 dB or more into 2.5 kOhm at every corner and crossing (ff_lowv_hot
+   the least). W4: residual lag -0.06, +2.84 and -7.51 mrad at the codes tt,
+   slow_cold and fast_hot trim to (13, 3, 27). W5: ``cm_startup_mismatch``
+   13.55 mV worst of 90 samples; the model's offset is still typed
+   (``model_offset``).
 
 T3, T4, U3, U4, U5
    Not built yet, and listed in ``signoff/pending`` (``model_capacitance``,

@@ -274,9 +274,9 @@ that no row uses (`opamp`, `switches`, `integrator`, and `swing` at slow_cold
 and at the ss_cold_low crossing), and `make cm-mismatch-crossing` runs the 30
 mismatch samples of `cm_mismatch` at ss_cold_low. `make r6-check` runs
 `loopgain` at tt on a copy whose CMFB compensation is removed from the
-schematic and the layout. At commit acf3d4b that copy reads 27.7 degrees of
-common-mode margin at tt against 75.2 with the compensation, so the row fails
-without it and the target ends in an error.
+schematic and the layout. At commit 6540a3e that copy reads 24.0 degrees of
+common-mode margin at tt against 68.1 with the compensation (the run of
+b276564), so the row fails without it and the target ends in an error.
 `make model-records` writes the model's long records to
 `doc/model_records.md`, and `make datasheet RUN="name of the run"` makes the
 datasheet's table and plots from the last sign-off runs in `build/signoff/`.
