@@ -213,8 +213,8 @@ table say what each run has shown so far.
      - high
      - The arrays turned round, so that the switches sit on the stage-1
        outputs.
-     - ``swing`` bench in ``make blocks`` at slow_cold and ss_cold_low, each at
-       its own code (extracted opamp).
+     - The ``swing_thd`` row at slow_cold and the crossing rows at
+       ss_cold_low and ff_lowv_hot, each at its own code (extracted opamp).
    * - U1
      - ``loopgain`` ran its four decks one after another, about 5 minutes each
        at slow_cold, which set CI's wall time and would pass the 600 s limit

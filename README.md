@@ -135,9 +135,13 @@ the output shift, reads each tail's Vsd - Vdsat with the input common mode
 | input pair above saturation (mV) | 278.9 | 346.3 | 199.9 | 344.8 | 143.0 | 201.1 |
 | DC gain, 2.5 kOhm loads (dB) | 68.8 | 73.9 | 61.9 | 73.7 | 61.5 | 61.9 |
 | output common-mode error (mV) | 3.95 | 2.95 | 3.19 | 2.58 | 2.90 | 3.63 |
+| input noise at 1 MHz (nV/rtHz) | 5.22 | 4.57 | 5.91 | 4.39 | 6.04 | 6.18 |
+| supply current of one opamp (mA) | 1.47 | 1.34 | 1.60 | 1.42 | 1.58 | 1.50 |
 
 The tail margins meet the plan's 100 mV at slow_cold and at ss_cold_low,
-and the DC gain its 60 dB at every corner and crossing. Before the repair
+the DC gain its 60 dB and the noise its 7 nV/rtHz at every corner and
+crossing, and the pair draws 11.32 mW at tt (`power` row) against the plan's
+12 mW. Before the repair
 (commit 2c4240e, the standard-device opamp before the low-Vt one) the same bench read
 -101 and -111 mV of tail margin at slow_cold and ss_cold_low.
 
@@ -218,23 +222,27 @@ ff_lowv_hot read -74.85 dB with 0.133 V at the bottom (design notes).
 
 ## Run time
 
-The whole of `.ci/run` on a clean clone of commit acf3d4b, alone on this
-machine (8 cores) with an empty HOME, took 8 min 59 s of wall time and
-62.2 min of CPU time (`/usr/bin/time -v`). `make signoff` writes each
-configuration's share to `build/run-times.txt`:
+The whole of `.ci/run` on a clean clone of commit 97d6734, alone on this
+machine (8 cores) with an empty HOME, took 17 min 45 s of wall time
+(`/usr/bin/time -v`). `make signoff` writes each configuration's share to
+`build/run-times.txt`:
 
 | Configuration | Wall | CPU (user and system of its runs) |
 |---|---|---|
-| `signoff/siamesebiquad.toml` (spec check 353 s, planted faults 47 s) | 401 s | 48.4 min |
-| `signoff/crossings.toml` | 110 s | 12.2 min |
-| `signoff/opamp.toml` | 20 s | 1.4 min |
+| `signoff/siamesebiquad.toml` (spec check 598 s, planted faults 92 s) | 690 s | 61.7 min |
+| `signoff/crossings.toml` | 320 s | 28.6 min |
+| `signoff/opamp.toml` | 39 s | 2.4 min |
 
-The rest, about 8 s, is the unit tests and the layout with its extraction.
-Two cores would need at least 31 min, half the CPU time. The CI run before
-this repair (commit 3cc4fdf) took 25 min 20 s with 112.7 min of CPU time,
-when `loopgain` ran its four decks one after another at each corner. It now
-runs 20 decks a corner, up to eight at once, from one checked operating point
-a mode and code, and stands first in both of its configurations.
+The rest, about 16 s, is the unit tests and the layout with its extraction.
+Two cores would need at least 46 min, half the CPU time. signoff queues its
+runs in the order of the rows, and in that run each `swing` run (a trim
+search and two 10 us transients, about 3 minutes) started last and set the
+wall time of its configuration: at 398 s of the macro's spec check and at
+107 s of the crossings'. The swing rows now stand first among the project
+rows of both configurations. The CI run of commit acf3d4b, with the low-Vt
+opamp, took 8 min 59 s; why the standard-device opamp's runs take longer has
+not been broken down beyond the table below. The trim tone now steps 2 ns
+instead of 1 ns (design notes).
 
 Other runs, one ngspice thread each:
 
@@ -242,6 +250,8 @@ Other runs, one ngspice thread each:
 |---|---|
 | one trim transient with the schematic opamp (an earlier session's opamp) | 10 s CPU |
 | one trim transient with Magic's netlist, fingers unmerged (the same) | 100 s CPU |
+| one trim tone run, extracted standard-device opamp, tt sample 5, code 12, alone (commit b276564) | 13.5 s wall, of which 7.6 s transient |
+| the same at a 1 ns, 2 ns and 4 ns step, three side by side | 10.9 s, 7.0 s and 7.2 s wall |
 | `signoff sim signoff/siamesebiquad.toml loopgain --corner slow_cold --samples 0`, four decks one after another (commit 2c4240e, other runs beside it) | 7 min 23 s, 445 s CPU |
 | the same, one deck a position side by side (commit d47a197, other runs beside it) | 42 s and 60 s, 206 s and 218 s CPU |
 | `swing` bench, one corner, extracted opamp (commit acf3d4b, two runs side by side) | 1 min 54 s and 2 min 0 s |
@@ -270,8 +280,8 @@ configuration in `signoff/` (the macro, the crossings and the drawn opamp).
 designing, and `make crossing BENCH=trimmed CORNER=ss_cold_low` the same at a
 crossing. `make layout` draws the opamp and extracts it, and `make layout-png`
 redraws `doc/opamp_layout.png` from it. `make blocks` runs the block benches
-that no row uses (`opamp`, `switches`, `integrator`, and `swing` at slow_cold
-and at the ss_cold_low crossing), and `make cm-mismatch-crossing` runs the 30
+that no row uses (`opamp` on the schematic, `switches` and `integrator`) at one
+corner, and `make cm-mismatch-crossing` runs the 30
 mismatch samples of `cm_mismatch` at ss_cold_low. `make r6-check` runs
 `loopgain` at tt on a copy whose CMFB compensation is removed from the
 schematic and the layout. At commit 6540a3e that copy reads 24.0 degrees of
