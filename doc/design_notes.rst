@@ -610,6 +610,14 @@ Trim tone step
    steps 2 ns; ``trimmed`` at tt then found code 13 with 7.4509 MHz,
    1.9578 MHz and 36.251 dB, as before, and 0.332 against 0.300 LSB.
 
+Row order and wall time
+   With the 2 ns trim tone the CI run of commit 97d6734 took 17 min 45 s on
+   a clean clone: the macro's trim searches now ended at 212 s, but its
+   ``swing`` run started at 398 s and ran 187 s, and the crossings' two
+   started at 107 and 113 s and ran 202 and 160 s. signoff queues runs in
+   the order of the rows, and the swing rows stood last. They now stand first
+   among the project rows of both configurations.
+
 Harmonics above those fitted
    The first ``swing`` fit carried 15 harmonics and refused any capture whose
    misfit exceeded -90 dB of the tone. With the old Miller wiring, the odd
