@@ -82,7 +82,9 @@ margins are 60.7 degrees or more (ss_cold_low), the common-mode margins
 59.1 degrees or more (ss_cold_low), the common-mode error after start-up
 3.71 mV or less, and THD at full swing -83.06 dB at ss_cold_low and
 -76.18 dB at ff_lowv_hot (limits -80 and -75 dB). The rows not met and the
-parts not built yet are in `signoff/pending`, which CI prints.
+parts not built yet are in `signoff/pending`, which CI prints. The CI run of
+commit 3718559, whose trim tone steps 2 ns, gives every figure above again
+but the search error: 0.42 LSB at slow_cold and 3.74 LSB at ss_cold_low.
 
 Schematic and extracted opamp side by side at the three corners:
 
@@ -222,24 +224,25 @@ ff_lowv_hot read -74.85 dB with 0.133 V at the bottom (design notes).
 
 ## Run time
 
-The whole of `.ci/run` on a clean clone of commit 97d6734, alone on this
-machine (8 cores) with an empty HOME, took 17 min 45 s of wall time
-(`/usr/bin/time -v`). `make signoff` writes each configuration's share to
-`build/run-times.txt`:
+The whole of `.ci/run` on a clean clone of commit 3718559, alone on this
+machine (8 cores) with an empty HOME, took 14 min 23 s of wall time
+(`/usr/bin/time -v`) and ended with exit status 0. `make signoff` writes each
+configuration's share to `build/run-times.txt`:
 
 | Configuration | Wall | CPU (user and system of its runs) |
 |---|---|---|
-| `signoff/siamesebiquad.toml` (spec check 598 s, planted faults 92 s) | 690 s | 61.7 min |
-| `signoff/crossings.toml` | 320 s | 28.6 min |
-| `signoff/opamp.toml` | 39 s | 2.4 min |
+| `signoff/siamesebiquad.toml` (spec check 458 s, planted faults 91 s) | 549 s | 56.5 min |
+| `signoff/crossings.toml` | 261 s | 24.0 min |
+| `signoff/opamp.toml` | 33 s | 2.0 min |
 
-The rest, about 16 s, is the unit tests and the layout with its extraction.
-Two cores would need at least 46 min, half the CPU time. signoff queues its
-runs in the order of the rows, and in that run each `swing` run (a trim
-search and two 10 us transients, about 3 minutes) started last and set the
-wall time of its configuration: at 398 s of the macro's spec check and at
-107 s of the crossings'. The swing rows now stand first among the project
-rows of both configurations. The CI run of commit acf3d4b, with the low-Vt
+The rest, about 20 s, is the unit tests and the layout with its extraction.
+Two cores would need at least 41 min, half the CPU time. signoff queues its
+runs in the order of the rows. In the CI run of commit 97d6734 (17 min 45 s)
+each `swing` run (a trim search and two 10 us transients, about 3 minutes)
+started last and set the wall time of its configuration: at 398 s of the
+macro's spec check (690 s in all) and at 107 s of the crossings' (320 s).
+The swing rows now stand first among the project rows of both
+configurations. The CI run of commit acf3d4b, with the low-Vt
 opamp, took 8 min 59 s; why the standard-device opamp's runs take longer has
 not been broken down beyond the table below. The trim tone now steps 2 ns
 instead of 1 ns (design notes).
