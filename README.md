@@ -83,8 +83,10 @@ margins are 60.7 degrees or more (ss_cold_low), the common-mode margins
 3.71 mV or less, and THD at full swing -83.06 dB at ss_cold_low and
 -76.18 dB at ff_lowv_hot (limits -80 and -75 dB). The rows not met and the
 parts not built yet are in `signoff/pending`, which CI prints. The CI run of
-commit 3718559, whose trim tone steps 2 ns, gives every figure above again
-but the search error: 0.42 LSB at slow_cold and 3.74 LSB at ss_cold_low.
+commit 3718559, whose trim tone steps 2 ns, gives the same worst figures
+but for the search error (0.42 LSB at slow_cold; 3.74 and 1.64 LSB at
+ss_cold_low and ff_hot_high); three of the 30 mismatch samples at tt moved
+their image by up to 0.17 dB, none of them the worst.
 
 Schematic and extracted opamp side by side at the three corners:
 
