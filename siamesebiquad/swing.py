@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .devices import instance_model, statements
 from .distortion import COUNTED, thd
 from .errors import MeasurementError, SimulationError, TrimError
 from .measure import check_capture
@@ -55,20 +56,16 @@ def output_devices(netlist):
     if not path.is_file():
         raise MeasurementError(f"netlist {path} does not exist")
     inside, found = False, {side: [] for side in SIDES}
-    for raw in path.read_text(errors="replace").splitlines():
-        tokens = raw.split()
-        if not tokens:
-            continue
-        key = tokens[0].lower()
-        if key == ".subckt":
-            inside = len(tokens) > 1 and tokens[1].lower() == "opamp"
-        elif key == ".ends":
+    for line in statements(path.read_text(errors="replace")):
+        tokens = line.lower().split()
+        if tokens[0] == ".subckt":
+            inside = len(tokens) > 1 and tokens[1] == "opamp"
+        elif tokens[0] == ".ends":
             inside = False
-        elif inside and key.startswith("x") and len(tokens) >= 6 and tokens[5].lower() == NFET:
-            drain, gate, source = (token.lower() for token in tokens[1:4])
+        elif inside and tokens[0].startswith("x") and instance_model(line) == NFET:
             for side in SIDES:
-                if (drain, gate, source) == (f"out{side}", f"d1{side}", "vss"):
-                    found[side].append(key)
+                if tokens[1:4] == [f"out{side}", f"d1{side}", "vss"]:
+                    found[side].append(tokens[0])
     for side, names in found.items():
         if len(names) != 1:
             raise MeasurementError(
@@ -78,12 +75,17 @@ def output_devices(netlist):
     return {side: names[0] for side, names in found.items()}
 
 
+def output_device(channel, side, devices):
+    """ngspice's name for the kit model inside one int2 output device."""
+    return f"@m.{INT2[channel]}.{devices[side]}.m{NFET}"
+
+
 def headroom_vectors(devices):
     """(name, expression) of Vds - Vdsat of the four output devices that drive outI and outQ."""
     vectors = []
     for channel in CHANNELS:
         for side in SIDES:
-            device = f"@m.{INT2[channel]}.{devices[side]}.m{NFET}"
+            device = output_device(channel, side, devices)
             vectors.append((f"room{side}_{channel}", f"{device}[vds] - {device}[vdsat]"))
     return vectors
 
@@ -143,7 +145,7 @@ def tone_deck(case, header, netlist, code, drive, step, devices):
     """Transient at full swing, tight tolerances, settling and then whole cycles of the tone."""
     period = 1.0 / case.freq
     rooms = headroom_vectors(devices)
-    saved = " ".join(f"@m.{INT2[channel]}.{devices[side]}.m{NFET}[{item}]"
+    saved = " ".join(f"{output_device(channel, side, devices)}[{item}]"
                      for channel in CHANNELS for side in SIDES for item in ("vds", "vdsat"))
     stop = case.settle_s + CYCLES * period
     return deck_head(f"swing tone: mode {case.mode} at {case.freq:g} Hz", header, netlist, case.mode, code) + f"""

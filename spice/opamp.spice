@@ -67,8 +67,9 @@ xp0 plate0 b0 out vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 .subckt opamp inp inn outp outn vcm ib b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd vss
 
 * Each device is written as it is drawn: w is one finger and m its count (mult, the same count,
-* scales the kit's mismatch), and neighbouring fingers share their source and drain diffusions. The kit's models are binned and shift the threshold with width,
-* so a mirror's diode has the finger of the devices it mirrors to.
+* scales the kit's mismatch), and neighbouring fingers share their source and drain diffusions.
+* The kit's models are binned and shift the threshold with width, so a mirror's diode has the
+* finger of the devices it mirrors to.
 
 * bias diode
 * Four 10 um units, the sources' finger, for 40 uA from bias: a diode of narrower fingers sits
