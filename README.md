@@ -226,19 +226,22 @@ ff_lowv_hot read -74.85 dB with 0.133 V at the bottom (design notes).
 
 ## Run time
 
-The whole of `.ci/run` on a clean clone of commit 3718559, alone on this
-machine (8 cores) with an empty HOME, took 14 min 23 s of wall time
-(`/usr/bin/time -v`) and ended with exit status 0. `make signoff` writes each
-configuration's share to `build/run-times.txt`:
+The whole of `.ci/run` on a clean clone of commit b3fb474, alone on this
+machine (8 cores), took 14 min 24 s of wall time and 83.3 min of CPU time
+(4755.6 s user and 240.4 s system, `/usr/bin/time -v`) and ended with exit
+status 0; every figure of the macro and crossing rows matched the CI run of
+commit 3718559 (empty HOME,
+14 min 23 s). `make signoff` writes each configuration's share to
+`build/run-times.txt`:
 
 | Configuration | Wall | CPU (user and system of its runs) |
 |---|---|---|
-| `signoff/siamesebiquad.toml` (spec check 458 s, planted faults 91 s) | 549 s | 56.5 min |
-| `signoff/crossings.toml` | 261 s | 24.0 min |
-| `signoff/opamp.toml` | 33 s | 2.0 min |
+| `signoff/siamesebiquad.toml` | 555 s | 55.7 min |
+| `signoff/crossings.toml` | 265 s | 25.5 min |
+| `signoff/opamp.toml` | 30 s | 1.8 min |
 
-The rest, about 20 s, is the unit tests and the layout with its extraction.
-Two cores would need at least 41 min, half the CPU time. signoff queues its
+The rest, about 14 s, is the unit tests and the layout with its extraction.
+Two cores would need at least 42 min, half the CPU time. signoff queues its
 runs in the order of the rows. In the CI run of commit 97d6734 (17 min 45 s)
 each `swing` run (a trim search and two 10 us transients, about 3 minutes)
 started last and set the wall time of its configuration: at 398 s of the
