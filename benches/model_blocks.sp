@@ -1,4 +1,4 @@
-* model blocks: opamp in its loop, unit resistor, trimmed capacitor and switch resistance
+* model blocks: opamp in its loop, unit resistor, trimmed capacitor, switch resistance and the capacitances the model adds
 .param code=14
 .param cf = {1.875p + code*44.35f}
 .param bit4 = {floor(code/16) - 2*floor(code/32)}
@@ -63,17 +63,34 @@ vsin innx inn 0
 
 .nodeset v(outp)={vdd*11/29} v(outn)={vdd*11/29} v(inp)={vdd*11/29} v(inn)={vdd*11/29}
 
-* unit resistor, the lowpass input unit's length
+* unit resistor, the lowpass input unit's length; its AC current also gives the kit's poly
+* capacitance at one end
 .param l_unit = 52.85
-vr rtop 0 {vdd*11/29}
+vr rtop 0 dc {vdd*11/29} ac 1
 xr rtop 0 0 sky130_fd_pr__res_high_po w=1.41 l={l_unit}
 
 * trim_cap at code 0 and code 31, both plates biased at vcm
+* Cf is the current into the bus. The driven plate's current also charges the off plates and
+* the switches to ground, which the integrator carries at its output, not in its feedback.
 vhi hi 0 {vdd}
 vc0 c0top vcm dc 0 ac 1
-xc0 c0top vcm 0 0 0 0 0 hi hi hi hi hi vdd 0 trim_cap
+xc0 c0top c0bus 0 0 0 0 0 hi hi hi hi hi vdd 0 trim_cap
+vc0bus c0bus vcm 0
 vc31 c31top vcm dc 0 ac 1
-xc31 c31top vcm hi hi hi hi hi 0 0 0 0 0 vdd 0 trim_cap
+xc31 c31top c31bus hi hi hi hi hi 0 0 0 0 0 vdd 0 trim_cap
+vc31bus c31bus vcm 0
+
+* the bus to ground at code 0, driven from the bus with the output held
+vcx cxbus vcm dc 0 ac 1
+xcx cxout cxbus 0 0 0 0 0 hi hi hi hi hi vdd 0 trim_cap
+vcxout cxout vcm 0
+
+* one switch off and one on, each seen from its summing-node side
+vtoff toffb vcm dc 0 ac 1
+xtoff toffa toffb 0 vdd vdd 0 tgate
+vtoffa toffa vcm 0
+vton tonb vcm dc 0 ac 1
+xton tona tonb vdd 0 vdd 0 tgate
 
 * one switch on at vcm, 10 uA through it
 xsw swa swb vdd 0 vdd 0 tgate
@@ -81,7 +98,7 @@ vswa swa vcm 0
 isw swb 0 dc 10u
 
 .control
-save outp outn inp inn swa swb rtop vsip#branch vr#branch vc0#branch vc31#branch inoise_spectrum onoise_spectrum
+save outp outn inp inn swa swb rtop vsip#branch vr#branch vc0bus#branch vc31bus#branch vcx#branch vcxout#branch vtoff#branch vton#branch inoise_spectrum onoise_spectrum
 op
 let r_unit_ohm = v(rtop)/abs(i(vr))
 let ron_ohm = (v(swa) - v(swb))/10u
@@ -102,11 +119,19 @@ meas ac gain_10meg find gain_mag at=10meg
 meas ac phase_10meg find gain_ph at=10meg
 let cin_per_side = imag(i(vsip))/(2*pi*frequency*0.5)
 meas ac cin_f find cin_per_side at=1meg
-let c0 = mag(i(vc0))/(2*pi*frequency)
-let c31 = mag(i(vc31))/(2*pi*frequency)
+let c0 = mag(i(vc0bus))/(2*pi*frequency)
+let c31 = mag(i(vc31bus))/(2*pi*frequency)
 meas ac cf_code0_f find c0 at=1meg
 meas ac cf_code31_f find c31 at=1meg
-print dc_gain gain_10meg phase_10meg cin_f cf_code0_f cf_code31_f
+let cx = abs(imag(i(vcx)))/(2*pi*frequency) - abs(imag(i(vcxout)))/(2*pi*frequency)
+let coff = abs(imag(i(vtoff)))/(2*pi*frequency)
+let con = abs(imag(i(vton)))/(2*pi*frequency)
+let cres = abs(imag(i(vr)))/(2*pi*frequency)
+meas ac bus_code0_f find cx at=1meg
+meas ac tgate_off_f find coff at=1meg
+meas ac tgate_on_f find con at=1meg
+meas ac res_end_f find cres at=1meg
+print dc_gain gain_10meg phase_10meg cin_f cf_code0_f cf_code31_f bus_code0_f tgate_off_f tgate_on_f res_end_f
 
 * the same with the polyphase network's far lighter resistive load
 alter @rlp[resistance] = 43k

@@ -36,11 +36,19 @@ RES_HIGH_PO_MISMATCH = 2.060e-02
 CAP_MIM_MISMATCH = 4.700e-03
 CAP_MIM_EDGE_UM = 0.15
 
-# res_high_po as drawn: w = 1.41 um, head 221 Ohm, body 230.7 Ohm/um, 0.247 um added to l
+# res_high_po as drawn: w = 1.41 um, head 221 Ohm, body 230.7 Ohm/um, 0.247 um added to l; the
+# kit draws each contact head 0.1558 um wider than the body
 RES_WIDTH_UM = 1.41
 RES_HEAD_OHM = 221.0
 RES_BODY_OHM_PER_UM = 230.7
 RES_LENGTH_ADD_UM = 0.247
+RES_HEAD_WIDTH_ADD_UM = 0.1558
+
+# The kit puts a res_high_po unit's poly capacitance half at each end, over l + 2.08 um.
+RES_CAP_LENGTH_ADD_UM = 2.08
+
+# wire to the bus in the integrator, outside trim_cap
+INTEGRATOR_BUS_WIRE_F = 15e-15
 
 CAP_FIXED_SIDE_UM = 21.5
 CAP_FIXED_PLATES = 2
@@ -62,6 +70,13 @@ RESISTORS = {
     "rz2": ("rz", None, 24),
 }
 SWITCH_GROUPS = ("ri_lp", "rq_lp", "rw1_lp", "rw2_lp", "ri_pp", "rq_pp", "rw_pp", "rc")
+
+# elements switched onto each integrator's summing node, and the mode in which each conducts
+SUMMING_NODE = {
+    1: {"ri_lp": "lowpass", "rq_lp": "lowpass", "rw1_lp": "lowpass",
+        "ri_pp": "polyphase", "rq_pp": "polyphase", "rw1_pp": "polyphase", "rc1": "polyphase"},
+    2: {"rw2_lp": "lowpass", "rw2_pp": "polyphase", "rc2": "polyphase"},
+}
 OPAMPS = tuple(f"{channel}{integrator}" for channel in CHANNELS for integrator in INTEGRATORS)
 
 # unknowns of one channel: node voltages, then the Rz and opamp output currents
@@ -78,7 +93,7 @@ POSITIVE = (
 )
 NON_NEGATIVE = (
     "rz", "tgate_ohm", "source_ohm", "cin_f", "offset_sigma_v", "noise_v_rthz", "output_ohm",
-    "sum_wire_f", "bus_wire_f", "out_wire_f", "load_f",
+    "sum_wire_f", "bus_wire_f", "out_wire_f", "load_f", "tgate_on_f", "tgate_off_f", "res_end_f_per_um",
 )
 
 
@@ -118,12 +133,18 @@ class Parameters:
     output_ohm: float = None
     code_ref: int = None
 
-    # wiring and bench load, per side
+    # wiring and bench load, per side; the bus is trim_cap's own at code 0 and the integrator's wire
     sum_wire_f: float = None
     bus_wire_f: float = None
     out_wire_f: float = None
     plate_wire_f: Sequence = None
     load_f: float = None
+
+    # a switch seen from its summing-node end, on and off, and the poly capacitance at one end of
+    # a w = 1.41 um resistor unit per um of its l + 2.08 um
+    tgate_on_f: float = None
+    tgate_off_f: float = None
+    res_end_f_per_um: float = None
 
     temperature_k: float = None
     rc_sign: int = None
@@ -190,7 +211,7 @@ def nominal_parameters(**changes):
     """The tt set from the spice files, with any field replaced by name."""
     nominal = Parameters(
         ri_lp=6235.0, rq_lp=4885.0, rw1_lp=7248.0, rw2_lp=7819.0,
-        ri_pp=131480.0, rq_pp=91430.0, rw_pp=129322.0, rc=32451.0, rz=800.0,
+        ri_pp=131480.0, rq_pp=91430.0, rw_pp=129322.0, rc=32004.0, rz=800.0,
         r_scale=1.0,
         tgate_ohm=170.0,
         switches={"ri_lp": 4, "rq_lp": 6, "rw1_lp": 4, "rw2_lp": 4, "ri_pp": 1, "rq_pp": 1, "rw_pp": 1, "rc": 1},
@@ -200,10 +221,11 @@ def nominal_parameters(**changes):
         bit_units=(1, 2, 4, 8, 16),
         dc_gain=3000.0, gbw_hz=150e6, pole2_hz=600e6, cin_f=0.3e-12,
         offset_sigma_v=1.2e-3, noise_v_rthz=6e-9, output_ohm=0.0, code_ref=NOMINAL_CODE,
-        # channel and integrator wires, the bus with the 30 fF inside trim_cap
-        sum_wire_f=20e-15, bus_wire_f=45e-15, out_wire_f=70e-15,
+        # channel and integrator wires; the bus is trim_cap's at code 0 at tt and the integrator's wire
+        sum_wire_f=20e-15, bus_wire_f=53.5e-15 + INTEGRATOR_BUS_WIRE_F, out_wire_f=70e-15,
         plate_wire_f=(3e-15, 4e-15, 6e-15, 10e-15, 20e-15),
         load_f=1e-12,
+        tgate_on_f=33e-15, tgate_off_f=9.7e-15, res_end_f_per_um=0.0747e-15,
         temperature_k=300.15,
         rc_sign=1,
     )
@@ -257,6 +279,40 @@ def resistance(parameters, channel, element):
     return getattr(parameters, name) * parameters.r_scale * _spread(parameters, channel, element)
 
 
+def unit_length_um(parameters, element):
+    """Drawn length of one of an element's parallel units."""
+    name, _, count = RESISTORS[element]
+    drawn = count * getattr(parameters, name)
+    length = (drawn - RES_HEAD_OHM) / RES_BODY_OHM_PER_UM - RES_LENGTH_ADD_UM
+    if length <= 0:
+        raise ModelError(f"{element} of {getattr(parameters, name):g} Ohm is too short to draw")
+    return length
+
+
+def end_capacitance(parameters, element):
+    """Poly capacitance at one end of an element, all its units together; a 0 Ohm element is a wire."""
+    name, _, count = RESISTORS[element]
+    if getattr(parameters, name) == 0:
+        return 0.0
+    return count * parameters.res_end_f_per_um * (unit_length_um(parameters, element) + RES_CAP_LENGTH_ADD_UM)
+
+
+def switch_capacitance(parameters, mode, integrator):
+    """What the switches put on a summing node.
+
+    A switch that conducts brings its own capacitance and its resistor's near end; one that is
+    open brings only its junction on the summing-node side.
+    """
+    total = 0.0
+    for element, conducts in SUMMING_NODE[integrator].items():
+        _, group, _ = RESISTORS[element]
+        if conducts == mode:
+            total += parameters.switches[group] * parameters.tgate_on_f + end_capacitance(parameters, element)
+        else:
+            total += parameters.switches[group] * parameters.tgate_off_f
+    return total
+
+
 # nodal equations
 
 # The circuit is fully differential and we solve its differential half. Every node voltage is
@@ -279,7 +335,7 @@ class _Network:
 
         for channel in CHANNELS:
             for integrator in INTEGRATORS:
-                self._integrator(channel, integrator, code)
+                self._integrator(channel, integrator, code, mode)
             if mode == LOWPASS:
                 self._lowpass(channel)
             else:
@@ -320,7 +376,7 @@ class _Network:
 
     # blocks
 
-    def _integrator(self, channel, integrator, code):
+    def _integrator(self, channel, integrator, code, mode):
         p = self.parameters
         node = {name: self.index(channel, f"{name}{integrator}") for name in ("s", "x", "o", "iz", "io")}
         s = self.s
@@ -330,10 +386,12 @@ class _Network:
         on_plates = sum(wire for wire, on in zip(p.plate_wire_f, bits) if on)
         off_plates = sum(wire for wire, on in zip(p.plate_wire_f, bits) if not on)
         self.admittance(node["o"], node["x"], s * feedback_capacitance(p, channel, integrator, code))
-        self.admittance(node["x"], None, s * (p.bus_wire_f + on_plates))
+        rz_ends = end_capacitance(p, f"rz{integrator}")
+        self.admittance(node["x"], None, s * (p.bus_wire_f + on_plates + rz_ends))
 
         # summing node and output loads
-        self.admittance(node["s"], None, s * (p.cin_f + p.sum_wire_f))
+        summing = p.cin_f + p.sum_wire_f + rz_ends + switch_capacitance(p, mode, integrator)
+        self.admittance(node["s"], None, s * summing)
         load = p.out_wire_f + off_plates + (p.load_f if integrator == 2 else 0.0)
         self.admittance(node["o"], None, s * load)
 
@@ -433,6 +491,42 @@ def pp_centre_mhz(parameters, code=NOMINAL_CODE):
 
 
 # offset
+
+def threshold_sigma_v(coefficient, w_um, l_um, mult=1.0):
+    """The kit's threshold mismatch of one instance, coefficient / sqrt(w l mult)."""
+    return coefficient / math.sqrt(w_um * l_um * mult)
+
+
+def resistor_sigma(body_coefficient, head_coefficient, w_um, l_um, units):
+    """Relative sigma of equal res_high_po units in parallel, body and contact heads apart."""
+    length = l_um + RES_LENGTH_ADD_UM
+    body = RES_BODY_OHM_PER_UM * length
+    body_sigma = body * body_coefficient / math.sqrt(w_um * length)
+    head_sigma = RES_HEAD_OHM * head_coefficient / math.sqrt(w_um + RES_HEAD_WIDTH_ADD_UM)
+    return math.hypot(body_sigma, head_sigma) / (body + RES_HEAD_OHM) / math.sqrt(units)
+
+
+def input_offset_sigma_v(pair_v, cascode_v, load_v, degeneration, operating_point):
+    """Differential input offset sigma of one opamp from the sigma of each side's group.
+
+    A load's threshold and its degeneration move the load current by gm_eff (dVth + Vdeg dR/R)
+    with gm_eff = gm / (1 + gm Rdeg). A cascode's threshold moves the pair's drain, and so its
+    current by gds dVth. Both are referred to the input through the pair's gm.
+    """
+    op = operating_point
+    for name in ("gm_pair", "gds_pair", "gm_load", "id_load", "v_deg"):
+        if _number(name, op[name]) <= 0:
+            raise ModelError(f"operating point {name} must be positive, got {op[name]!r}")
+    r_deg = op["v_deg"] / op["id_load"]
+    gm_load = op["gm_load"] / (1.0 + op["gm_load"] * r_deg)
+    side = math.hypot(
+        pair_v,
+        cascode_v * op["gds_pair"] / op["gm_pair"],
+        load_v * gm_load / op["gm_pair"],
+        op["v_deg"] * degeneration * gm_load / op["gm_pair"],
+    )
+    return math.sqrt(2.0) * side
+
 
 def offset_gains(parameters):
     """DC gain from each opamp's input offset to each channel's output, lowpass mode."""
@@ -560,9 +654,7 @@ def draw_mismatch(parameters, seed):
     for channel in CHANNELS:
         for element, (name, _, count) in RESISTORS.items():
             drawn = count * getattr(parameters, name)
-            length = (drawn - RES_HEAD_OHM) / RES_BODY_OHM_PER_UM - RES_LENGTH_ADD_UM
-            if length <= 0:
-                raise ModelError(f"{element} of {getattr(parameters, name):g} Ohm is too short to draw")
+            length = unit_length_um(parameters, element)
             body = (drawn - RES_HEAD_OHM) / drawn
             sigma = body * RES_HIGH_PO_MISMATCH / math.sqrt(RES_WIDTH_UM * length)
 

@@ -6,24 +6,28 @@ import re
 import sys
 from pathlib import Path
 
-from . import model
-from .errors import MeasurementError, SimulationError, TrimError
-from .spice import run, spiceinit
+from . import kit, model
+from .errors import MeasurementError, NetlistError, SimulationError, TrimError
+from .spice import ROOT, run, run_steady, spiceinit
 from .trimmed import bench_deck, trim_and_sweep
 
 BLOCK_FIGURES = (
     "r_unit_ohm", "ron_ohm", "dc_gain", "gain_10meg", "phase_10meg", "cin_f", "cf_code0_f", "cf_code31_f",
-    "dc_gain_pp", "gain_10meg_pp", "phase_10meg_pp", "noise_v_rthz",
+    "dc_gain_pp", "gain_10meg_pp", "phase_10meg_pp", "noise_v_rthz", "bus_code0_f", "tgate_on_f", "tgate_off_f",
+    "res_end_f",
 )
 
 # the unit resistor of model_blocks.sp and its drawn value at tt
 UNIT_LENGTH_UM = 52.85
 UNIT_TT_OHM = model.RES_BODY_OHM_PER_UM * (UNIT_LENGTH_UM + model.RES_LENGTH_ADD_UM) + model.RES_HEAD_OHM
 
-# Kit mismatch of pfet_01v8 threshold, sw_mm_vth0 / sqrt(l w mult) (models_global.spice), and the
-# input pair's drawn size. The degenerated loads add about 1% to the pair's own figure.
-PFET_VTH_MISMATCH = 5.856e-3
-PAIR_L_UM, PAIR_W_UM, PAIR_FINGERS = 0.15, 10.0, 60
+# The groups that carry the opamp's offset (make offset-split), one side each. The operating point
+# is the schematic opamp's: the drawn one has the same devices and differs only in capacitance.
+OFFSET_DECK = "benches/offset_op.sp"
+OFFSET_FIGURES = ("gm_pair", "gds_pair", "gm_load", "id_load", "v_deg")
+OPAMP_NETLIST = "spice/opamp.spice"
+PAIR, CASCODE, LOAD = "xminp", "xmcasp", "xmloadp"
+DEGENERATION = ("xrdegp0", "xrdegp1", "xrdegp2")
 
 # excess phase below this is taken as none
 PHASE_FLOOR_DEG = 0.01
@@ -55,12 +59,34 @@ def second_pole(gain_at_probe, phase_deg, dc_gain):
     return PROBE_HZ / math.tan(math.radians(excess))
 
 
-def model_parameters(blocks, code, temperature_c, load):
+def opamp_offset_sigma(folder, header):
+    """Input offset sigma of one opamp from the kit's coefficients, the drawn sizes and an operating point."""
+    work = folder / "offset"
+    work.mkdir(exist_ok=True)
+    spiceinit(work)
+    lines = (ROOT / OFFSET_DECK).read_text().splitlines()
+    deck = work / "offset_op.sp"
+    deck.write_text(f"{lines[0]}\n.include {header}\n" + "\n".join(lines[1:]) + "\n")
+    operating_point = read_figures(run_steady(deck, work), OFFSET_FIGURES)
+
+    coefficients = kit.mismatch_coefficients(kit.global_models(header))
+    pair, cascode, load, *degeneration = kit.drawn_devices(ROOT / OPAMP_NETLIST, "opamp", (PAIR, CASCODE, LOAD) + DEGENERATION)
+    if len({(unit.model, unit.w_um, unit.l_um, unit.mult) for unit in degeneration}) != 1:
+        raise MeasurementError(f"the degeneration units {', '.join(DEGENERATION)} are not equal")
+
+    def threshold(device):
+        return model.threshold_sigma_v(coefficients[device.model], device.w_um, device.l_um, device.mult)
+
+    unit = degeneration[0]
+    resistor = model.resistor_sigma(coefficients["res_body"], coefficients["res_head"], unit.w_um, unit.l_um, len(degeneration))
+    return model.input_offset_sigma_v(threshold(pair), threshold(cascode), threshold(load), resistor, operating_point)
+
+
+def model_parameters(blocks, code, temperature_c, load, offset_sigma_v):
     """Model parameters from the block figures, with the opamp loaded as in lowpass or polyphase mode."""
     suffix = "_pp" if load == "polyphase" else ""
     dc_gain = blocks["dc_gain" + suffix]
     gain = blocks["gain_10meg" + suffix]
-    pair_sigma = PFET_VTH_MISMATCH / math.sqrt(PAIR_L_UM * PAIR_W_UM * PAIR_FINGERS)
     return model.nominal_parameters(
         r_scale=blocks["r_unit_ohm"] / UNIT_TT_OHM,
         tgate_ohm=blocks["ron_ohm"],
@@ -70,7 +96,11 @@ def model_parameters(blocks, code, temperature_c, load):
         gbw_hz=gain * PROBE_HZ,
         pole2_hz=second_pole(gain, blocks["phase_10meg" + suffix], dc_gain),
         cin_f=blocks["cin_f"],
-        offset_sigma_v=math.sqrt(2.0) * pair_sigma,
+        bus_wire_f=blocks["bus_code0_f"] + model.INTEGRATOR_BUS_WIRE_F,
+        tgate_on_f=blocks["tgate_on_f"],
+        tgate_off_f=blocks["tgate_off_f"],
+        res_end_f_per_um=blocks["res_end_f"] / (UNIT_LENGTH_UM + model.RES_CAP_LENGTH_ADD_UM),
+        offset_sigma_v=offset_sigma_v,
         noise_v_rthz=blocks["noise_v_rthz"],
         code_ref=code,
         temperature_k=temperature_c + 273.15,
@@ -103,8 +133,9 @@ def main():
         blocks = read_figures(run(deck, blocks_folder), BLOCK_FIGURES)
 
         # model, lowpass figures with the lowpass load and polyphase ones with the polyphase load
-        lowpass = model_parameters(blocks, result.code, temperature_c, "lowpass")
-        polyphase = model_parameters(blocks, result.code, temperature_c, "polyphase")
+        offset_sigma_v = opamp_offset_sigma(folder, header)
+        lowpass = model_parameters(blocks, result.code, temperature_c, "lowpass", offset_sigma_v)
+        polyphase = model_parameters(blocks, result.code, temperature_c, "polyphase", offset_sigma_v)
         model_trim = model.trim(lowpass)
         model_figures = {
             "model_image_db": model.image_db(polyphase, result.code),
@@ -113,7 +144,7 @@ def main():
             "model_offset_mv": model.offset_mv(lowpass),
             "model_input_noise_uv": model.input_noise_uv(lowpass, result.code),
         }
-    except (MeasurementError, SimulationError, TrimError, model.ModelError) as error:
+    except (MeasurementError, NetlistError, SimulationError, TrimError, model.ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
@@ -127,6 +158,7 @@ def main():
         print(f"opamp_pole2_mhz_{name} = {parameters.pole2_hz / 1e6:.1f}")
     print(f"opamp_cin_ff = {1e15 * lowpass.cin_f:.1f}")
     print(f"opamp_noise_nv = {1e9 * lowpass.noise_v_rthz:.3f}")
+    print(f"opamp_offset_sigma_mv = {1e3 * lowpass.offset_sigma_v:.4f}")
     print(f"trim_code = {result.code}")
     print(f"model_trim_code = {model_trim.code}")
     for name in ("image_db", "lp_f3db_mhz", "pp_centre_mhz"):
@@ -135,6 +167,10 @@ def main():
     for name, value in model_figures.items():
         print(f"{name} = {value:.4f}")
     print(f"image_error_db = {abs(model_figures['model_image_db'] - figures['image_db']):.4f}")
+    for name in ("lp_f3db", "pp_centre"):
+        if f"{name}_mhz" in figures:
+            error = 100.0 * (model_figures[f"model_{name}_mhz"] / figures[f"{name}_mhz"] - 1.0)
+            print(f"{name}_error_pct = {error:.4f}")
     return 0
 
 

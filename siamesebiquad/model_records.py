@@ -6,8 +6,8 @@ from dataclasses import replace
 from pathlib import Path
 
 from . import model
-from .errors import MeasurementError, SimulationError, TrimError
-from .model_bench import BLOCK_FIGURES, model_parameters, read_figures
+from .errors import MeasurementError, NetlistError, SimulationError, TrimError
+from .model_bench import BLOCK_FIGURES, model_parameters, opamp_offset_sigma, read_figures
 from .spice import run, spiceinit
 from .trimmed import bench_deck
 
@@ -54,13 +54,14 @@ def main():
         deck = folder / "blocks.sp"
         deck.write_text(bench_deck("benches/model_blocks.sp", BLOCK_CODE, header, netlist))
         blocks = read_figures(run(deck, folder), BLOCK_FIGURES)
-        lowpass = model_parameters(blocks, BLOCK_CODE, temperature_c, "lowpass")
-        polyphase = model_parameters(blocks, BLOCK_CODE, temperature_c, "polyphase")
+        offset_sigma_v = opamp_offset_sigma(folder, header)
+        lowpass = model_parameters(blocks, BLOCK_CODE, temperature_c, "lowpass", offset_sigma_v)
+        polyphase = model_parameters(blocks, BLOCK_CODE, temperature_c, "polyphase", offset_sigma_v)
         rows = code_range(lowpass, polyphase)
         images = failures = None
         if corner == "tt":
             images, failures = mismatch_yield(lowpass, polyphase)
-    except (MeasurementError, SimulationError, TrimError, model.ModelError) as error:
+    except (MeasurementError, NetlistError, SimulationError, TrimError, model.ModelError) as error:
         print(f"model_records: {error}", file=sys.stderr)
         return 1
 

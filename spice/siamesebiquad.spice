@@ -1,6 +1,6 @@
 * siamesebiquad: I/Q pair of Tow-Thomas biquads with complex-integrator coupling
 .subckt siamesebiquad inip inin inqp inqn outip outin outqp outqn vcm ibias mode
-+ trim4 trim3 trim2 trim1 trim0 vdd vss rc=32451
++ trim4 trim3 trim2 trim1 trim0 vdd vss rc=32004
 
 * support blocks
 xctrl mode trim4 trim3 trim2 trim1 trim0 pp ppb b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vdd vss ctrl

@@ -28,6 +28,7 @@ def ideal(**changes):
         cf_fixed_f=CNOM - 14 * UNIT, cf_unit_f=UNIT,
         dc_gain=1e9, gbw_hz=1e15, pole2_hz=1e18, cin_f=0.0,
         sum_wire_f=0.0, bus_wire_f=0.0, out_wire_f=0.0, plate_wire_f=(0.0,) * 5, load_f=0.0,
+        tgate_on_f=0.0, tgate_off_f=0.0, res_end_f_per_um=0.0,
     )
     values.update(changes)
     return model.nominal_parameters(**values)

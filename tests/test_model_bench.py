@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from siamesebiquad import model_bench
+from siamesebiquad import model, model_bench
 from siamesebiquad.errors import MeasurementError
 
 
@@ -31,11 +31,15 @@ def test_parameters_follow_the_block_figures():
         "r_unit_ohm": 1.1 * model_bench.UNIT_TT_OHM, "ron_ohm": 200.0, "dc_gain": 3000.0, "gain_10meg": 13.0,
         "phase_10meg": -91.0, "cin_f": 0.6e-12, "cf_code0_f": 1.9e-12, "cf_code31_f": 3.2e-12,
         "dc_gain_pp": 8000.0, "gain_10meg_pp": 13.5, "phase_10meg_pp": -89.0, "noise_v_rthz": 5.5e-9,
+        "bus_code0_f": 50e-15, "tgate_on_f": 30e-15, "tgate_off_f": 10e-15, "res_end_f": 4e-15,
     }
-    lowpass = model_bench.model_parameters(blocks, 13, 27.0, "lowpass")
-    polyphase = model_bench.model_parameters(blocks, 13, 27.0, "polyphase")
+    lowpass = model_bench.model_parameters(blocks, 13, 27.0, "lowpass", 0.6e-3)
+    polyphase = model_bench.model_parameters(blocks, 13, 27.0, "polyphase", 0.6e-3)
     assert lowpass.r_scale == pytest.approx(1.1)
     assert lowpass.cf_unit_f == pytest.approx(1.3e-12 / 31)
     assert lowpass.gbw_hz == pytest.approx(130e6) and polyphase.gbw_hz == pytest.approx(135e6)
     assert lowpass.pole2_hz > 0 > polyphase.pole2_hz
     assert lowpass.temperature_k == pytest.approx(300.15)
+    assert lowpass.offset_sigma_v == polyphase.offset_sigma_v == 0.6e-3
+    assert lowpass.bus_wire_f == pytest.approx(50e-15 + model.INTEGRATOR_BUS_WIRE_F)
+    assert lowpass.res_end_f_per_um == pytest.approx(4e-15 / (model_bench.UNIT_LENGTH_UM + model.RES_CAP_LENGTH_ADD_UM))

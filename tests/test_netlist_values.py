@@ -1,4 +1,4 @@
-"""Values written in more than one place stay the same: the vcm ratio and the phase-lead Rz."""
+"""Values written in more than one place stay the same: the vcm ratio, the phase-lead Rz and the filter resistors."""
 
 import re
 from fractions import Fraction
@@ -51,3 +51,22 @@ def test_rz_is_the_integrators():
     blocks = (ROOT / "benches" / "model_blocks.sp").read_text()
     assert [float(value) for value in re.findall(r"^rz[pn] \S+ \S+ (\S+)$", blocks, re.M)] == [rz, rz]
     assert nominal_parameters().rz == rz
+
+
+def subckt_defaults(text, name):
+    """The parameter defaults on a subcircuit's .subckt line."""
+    for line in statements(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1].lower() == name:
+            return {key: float(value) for key, value in re.findall(r"(\w+)=([\d.]+)", line)}
+    raise AssertionError(f"no subcircuit {name}")
+
+
+def test_model_resistors_are_the_netlists():
+    values = subckt_defaults((ROOT / "spice" / "channel.spice").read_text(), "channel")
+    values.update(subckt_defaults((ROOT / "spice" / "siamesebiquad.spice").read_text(), "siamesebiquad"))
+    nominal = nominal_parameters()
+    names = ("ri_lp", "rq_lp", "rw1_lp", "rw2_lp", "ri_pp", "rq_pp", "rw_pp", "rc")
+    assert sorted(values) == sorted(names)
+    for name in names:
+        assert getattr(nominal, name) == values[name], name
