@@ -1,6 +1,7 @@
 """Model records too long for CI: the mismatch yield of image attenuation and the whole code range."""
 
 import os
+import statistics
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -35,6 +36,15 @@ def mismatch_yield(lowpass, polyphase):
     return images, failures
 
 
+def offset_spread(lowpass):
+    """Three sigma of each channel's output offset over the samples, from their drawn opamp offsets."""
+    offsets = {channel: [] for channel in model.CHANNELS}
+    for seed in range(FIRST_SEED, FIRST_SEED + SAMPLES):
+        for channel, value in model.drawn_offset_mv(model.draw_mismatch(lowpass, seed)).items():
+            offsets[channel].append(value)
+    return {channel: 3.0 * statistics.pstdev(values) for channel, values in offsets.items()}
+
+
 def code_range(lowpass, polyphase):
     rows = []
     for code in range(2 ** len(lowpass.bit_units)):
@@ -58,9 +68,11 @@ def main():
         lowpass = model_parameters(blocks, BLOCK_CODE, temperature_c, "lowpass", offset_sigma_v)
         polyphase = model_parameters(blocks, BLOCK_CODE, temperature_c, "polyphase", offset_sigma_v)
         rows = code_range(lowpass, polyphase)
-        images = failures = None
+        images = failures = spread = None
         if corner == "tt":
             images, failures = mismatch_yield(lowpass, polyphase)
+            spread = offset_spread(lowpass)
+        analytic = model.offset_per_channel_mv(lowpass)
     except (MeasurementError, NetlistError, SimulationError, TrimError, model.ModelError) as error:
         print(f"model_records: {error}", file=sys.stderr)
         return 1
@@ -86,11 +98,16 @@ def main():
             print(f"yield_{limit:g}db_pct = {share:.2f}")
         for seed, reason in failures:
             lines.append(f"| seed {seed} failed | {reason} |")
+        for channel in model.CHANNELS:
+            lines.append(f"| output offset {channel.upper()}, 3 sigma of the samples | {spread[channel]:.2f} mV |")
         lines.append("")
         print(f"samples_failed = {len(failures)}")
         if values:
             print(f"image_worst_db = {values[0]:.3f}")
 
+    lines.append(f"Output offset at 3 sigma from the opamp's input offset sigma of {1e3 * lowpass.offset_sigma_v:.3f} mV:"
+                 f" {analytic['i']:.2f} mV on I and {analytic['q']:.2f} mV on Q.")
+    lines.append("")
     lines += ["Over the whole code range:", "", "| Code | Image (dB) | Lowpass -3 dB (MHz) | Lag at 7.5 MHz (deg) |",
               "|---|---|---|---|"]
     for code, image, corner_mhz, lag in rows:
