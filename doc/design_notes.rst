@@ -365,6 +365,39 @@ Re-centring for the new opamp
    there need 0.76 to 1.375 of the typical capacitance against the array's
    0.75 to 1.3, a ratio of 1.81 against 1.733, so no centring covers both.
 
+Polyphase centre low after trim
+   The search locks the lowpass 90-degree point, and the lowpass resistors
+   carry about 9% of compensation for the opamp's finite GBW, its input
+   capacitance and Rz, which the polyphase resistors hardly need (in the
+   model at tt a hundred times faster opamp moves the lowpass corner by 9%
+   and the polyphase centre by 0.2%). Every error of that compensation
+   therefore reaches the polyphase centre after trim. With the
+   standard-device opamp the centre read 1.958 MHz at tt, 2.1% low, with
+   the lowpass corner 0.65% low (``trimmed``, extracted opamp, commit
+   b276564). A part trimmed at 27 C then drifts about 3% at -40 C and 85 C,
+   so the centre has to start within 1%. Rc went from 32451 to 32004 Ohm,
+   which puts the centre at 1.985 MHz at tt and leaves the lowpass corner
+   at 7.451 MHz. We placed the centre 0.75% below 2.0 MHz rather than on it,
+   because the room-temperature trim's extremes sit at fast_hot and -40 C
+   (2.090 MHz, 0.5% under the limit) and at tt and 85 C (1.920 MHz), and
+   the ss_cold_low crossing, saturated at code 31, reads 2.083 MHz
+   (``room_trim`` at the six corners and ``trimmed`` at tt and ss_cold_low,
+   one ``signoff sim`` each, extracted opamp, commit 1d84960).
+
+Trim at one temperature
+   The search and the sweeps had always run at the corner's own
+   temperature, while the tester trims once, at 27 C. The ``room_trim``
+   bench trims at 27 C at each corner's process, supply and passives and
+   then sweeps at -40 C and 85 C with that code. signoff's header sets the
+   corner's temperature, so each deck adds its own ``.temp`` line after the
+   header (the last one wins in ngspice) and prints a res_high_po probe,
+   which the bench requires to rise by more than 1% from each temperature
+   to the next. The spread over the six corners is 7.227 to 7.851 MHz for
+   the lowpass corner and 1.920 to 2.090 MHz for the polyphase centre,
+   inside both windows but with 24 kHz and 10 kHz left at the top, at the
+   fast corners at -40 C, where the opamps' Q error adds to the resistors'
+   drift.
+
 Residual lag over the code range
    The phase lead is Rz times the switched-in capacitance. With the first
    opamp, whose lag hardly moved with the code, one Rz could not hold the
@@ -506,15 +539,45 @@ Opamp phase lead
    load and -242 MHz with the polyphase load at tt).
 
 Frequencies against the transistors
-   At the transistors' code the model puts the lowpass corner and the
-   polyphase centre about 3% low (7.21 against 7.46 MHz and 1.911 against
-   1.957 MHz at tt, ``signoff sim`` of ``model`` at commit b500044), and its
-   own search lands one code lower. Its image figure agrees within 0.13 dB,
-   because the image figure hangs on the shape of the response more than on
-   its centre. The cause of the frequency offset has not been traced; the
-   measured capacitance of ``trim_cap`` at code 0 (1.967 pF against the
-   drawn 1.875 pF) and the estimated wire loads of the model are the first
-   suspects.
+   At the transistors' code the model put the lowpass corner and the
+   polyphase centre 2 to 5% low (7.198 against 7.451 MHz and 1.911 against
+   1.958 MHz at tt, 1.7 to 4.9% and 0.8 to 3.7% over the three corners,
+   ``make signoff`` at commit b276564). Two causes, both capacitances. The
+   block run read Cf as the current out of the driven plate, which also
+   charges the off plates and their switches to ground: 1.967 pF at code 0
+   and 41.7 fF a unit, against 1.875 pF and 44.4 fF into the bus. And the
+   model's summing node held only the opamp's input and 20 fF of wire,
+   while each one also carries the transmission gates of both modes
+   (33.0 fF a closed gate with its far side, 9.7 fF an open one), the near
+   ends of the resistors that conduct, and one end of Rz, whose 24 units
+   put 151 fF on each side. That is 0.68 pF more at int1 in lowpass mode.
+   The block run now reads Cf through a 0 V source into the bus, and
+   measures an open and a closed gate, the kit's poly capacitance at one end
+   of a resistor unit (0.0747 fF per um of length) and ``trim_cap``'s bus
+   at code 0 (53.5 fF). The model places each once, from the drawn unit
+   lengths. It now agrees within 0.15% on the lowpass corner and 0.02% on
+   the polyphase centre at the three corners, finds the transistors' code
+   at each, and its image agrees within 0.01 dB (``signoff sim`` of
+   ``model`` at each corner, extracted opamp, commit 1d84960).
+
+Offset with a typed-in pair
+   The model took the standard PMOS coefficient and a 60 x 10/0.15 um pair,
+   typed into the model bench, and read 9.92 mV of output offset at 3 sigma
+   at tt against the ``offset`` bench's 7.49 mV. It now reads each
+   device's coefficient from the kit's ``models_global.spice`` and each
+   group's drawn size from ``spice/opamp.spice``: the pair, its cascodes,
+   the stage-1 loads and their degeneration resistors, the groups that
+   ``make offset-split`` shows to carry the offset. A load's threshold and
+   its degeneration move its current through gm / (1 + gm Rdeg), and a
+   cascode's threshold moves the pair's drain and so its current through
+   the pair's gds; both are referred to the input through the pair's gm,
+   taken with the load's current and the degeneration voltage from an
+   operating point of the schematic opamp at the corner
+   (``benches/offset_op.sp``; the drawn opamp has the same devices and
+   differs only in capacitance). At tt the input offset sigma is 0.620 mV,
+   of whose variance the pair takes 74%, the loads 11%, their
+   degeneration 9% and the cascodes 5%, and the output offset 7.05 mV at
+   3 sigma (``signoff sim`` of ``model`` at tt, commit 1d84960).
 
 Loop-gain probe files
    ``loopgain`` wrote the probe files of every mode and code under the same

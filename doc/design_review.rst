@@ -200,13 +200,17 @@ table say what each run has shown so far.
      - medium
      - Cf read into the bus through a 0 V source, each capacitance counted
        once.
-     - Not built yet, listed as ``model_capacitance`` in ``signoff/pending``.
+     - The ``model`` bench prints ``lp_f3db_error_pct`` and
+       ``pp_centre_error_pct``; project rows ``model_lp_f3db_error`` and
+       ``model_pp_centre_error`` (within 1% at every corner).
    * - T4
      - The tester trims at one temperature, and no run shows that a part
        trimmed at 27 C stays within 5% over -40 to 85 C.
      - medium
      - A budget for trim at 27 C and operation at -40 and 85 C.
-     - Not built yet, listed as ``trim_temperature`` in ``signoff/pending``.
+     - The ``room_trim`` bench; project rows ``lp_f3db_room_trim`` and
+       ``pp_centre_room_trim`` at every corner of both configurations; the
+       datasheet's table of the trim at 27 C.
    * - T5
      - The Miller arrays switched their bits on ``zp`` with NMOS switches,
        which open near the top of the swing.
@@ -260,16 +264,16 @@ table say what each run has shown so far.
      - Standard devices only, input offset sigma at most 1.0 mV an opamp,
        the model's offset from the kit's coefficients and the drawn sizes.
      - The ``lp_offset_i`` and ``lp_offset_q`` rows against the 11.4 mV
-       budget; ``make offset-split`` (recorded in the design notes). The
-       model's offset is not built yet (``model_offset`` in
-       ``signoff/pending``).
+       budget; ``make offset-split`` (recorded in the design notes); the
+       ``model`` bench's ``model_offset_mv`` beside the ``offset`` bench's
+       figure in the README.
    * - V2
      - A part trimmed at 27 C at tt reads its polyphase centre near
        1.892 MHz at 85 C, below 1.9 MHz.
      - medium
      - Centring within 1% after trim at tt, and rows for a trim at 27 C then
        operation at -40 and 85 C.
-     - Not built yet, listed as ``trim_temperature`` in ``signoff/pending``.
+     - ``trimmed`` at tt (centring); the ``room_trim`` rows of T4.
    * - V3
      - Polyphase out-of-band tones on the wanted side put IM3 on the image
        side, where the filter suppresses it, so IIP3 would read about 18 dB
@@ -315,8 +319,8 @@ table say what each run has shown so far.
      - medium
      - The model reads each device's coefficient and size from the kit and
        the netlist.
-     - ``offset`` and ``cm_mismatch`` over 30 samples. The model's part is
-       not built yet (``model_offset`` in ``signoff/pending``).
+     - ``offset`` and ``cm_mismatch`` over 30 samples; the ``model``
+       bench's ``model_offset_mv`` and ``opamp_offset_sigma_mv``.
 
 What the runs have shown
 ------------------------
@@ -461,18 +465,31 @@ V1 to V3 and W1 to W5, on the standard devices
    schematic). V1: ``lp_offset_i`` and ``lp_offset_q`` read 7.49 and
    7.20 mV at 3 sigma, inside the 11.4 mV budget; the split by device group
    is in the design notes (``make offset-split`` at commit b013a24, the same
-   pair and loads). V2 and V3 belong to the room-temperature trim and the
-   IIP3 work and are not built yet. W1: least tail margin 116.3 mV at
+   pair and loads). V2 is covered below with T4, and V3 belongs to the IIP3
+   work, not built yet. W1: least tail margin 116.3 mV at
    slow_cold and 102.3 mV at ss_cold_low. W2: THD at full swing -81.59,
    -83.06 and -76.18 dB at slow_cold, ss_cold_low and ff_lowv_hot, with 77,
    76 and 46 mV above the output devices' Vdsat; noise 119.7 uV. W3: DC gain
    61.5 dB or more into 2.5 kOhm at every corner and crossing (ff_lowv_hot
    the least). W4: residual lag -0.06, +2.84 and -7.51 mrad at the codes tt,
    slow_cold and fast_hot trim to (13, 3, 27). W5: ``cm_startup_mismatch``
-   13.55 mV worst of 90 samples; the model's offset is still typed
-   (``model_offset``).
+   13.55 mV worst of 90 samples; the model's offset is covered below with
+   V1.
 
-T3, T4, U3, U4, U5
-   Not built yet, and listed in ``signoff/pending`` (``model_capacitance``,
-   ``trim_temperature``, ``iip3_model`` and ``cascade_biquad``). The
-   ``swing`` bench already uses U4's tolerances and DFT test.
+T3, T4, V1 and V2, from the CI run of commit 802d212
+   All on the extracted opamp. T3: the ``model`` bench reads the lowpass
+   corner 0.09 to 0.15% and the polyphase centre -0.02 to +0.02% off the
+   transistors' at the three corners, and the image within 0.01 dB.
+   T4 and V2: after trim at tt the lowpass corner reads 7.451 MHz and the
+   polyphase centre 1.985 MHz; trimmed at 27 C and run at -40 and 85 C, the
+   six corners and crossings read 7.227 to 7.851 MHz and 1.920 to
+   2.090 MHz (``lp_f3db_room_trim`` and ``pp_centre_room_trim``, the
+   datasheet's table). V1 and W5: the model's output offset at tt is
+   7.05 mV at 3 sigma, from an input offset sigma of 0.620 mV read from the
+   kit's coefficients and the netlist's sizes, beside the ``offset``
+   bench's 7.49 and 7.20 mV over 30 samples.
+
+U3, U4, U5
+   Not built yet, and listed in ``signoff/pending`` (``iip3_model`` and
+   ``cascade_biquad``). The ``swing`` bench already uses U4's tolerances and
+   DFT test.

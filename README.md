@@ -33,70 +33,85 @@ specification's four devices only (`nfet_01v8`, `pfet_01v8`, `res_high_po`,
 every row of `signoff/siamesebiquad.toml` simulates its extracted netlist in
 all four positions, with Magic's fingers merged into instances of the
 finger's width and a multiplier (`layout/merge_fingers.py`). The extracted
-column is `make signoff` on the sources of commit b276564 on this machine
-(SIGNOFF PASS for the macro and the opamp, SIGNOFF OPEN for the crossings on
-their arithmetic row only). The schematic column is `signoff sim` of
-`trimmed`, `loopgain` and `opamp` with `--schematic` on the sources of
-commit 6540a3e, whose circuits are those of b276564 (its trim tone steps
-2 ns, see the design notes); a row marked "not run" was not run on the
-schematic. The datasheet (`doc/datasheet.md`) gives every row with its
-corner. Corners are listed as tt / slow_cold / fast_hot.
+column is the CI run of commit 802d212 (`.ci/run` on a clean clone with an
+empty HOME, SIGNOFF PASS for the macro and the opamp, SIGNOFF OPEN for the
+crossings on their arithmetic row only). The schematic column is
+`signoff sim` of `trimmed` and `loopgain` with `--schematic` on the sources
+of commit 802d212 and of `opamp` at commit 6540a3e, whose opamp is
+today's; a row marked "not run" was not run on the schematic. The datasheet
+(`doc/datasheet.md`) gives every row with its corner. Corners are listed as
+tt / slow_cold / fast_hot.
 
 | Row | Limit | Schematic | Extracted opamp | Bench |
 |---|---|---|---|---|
-| image attenuation, nominal code 14 | at least 30 dB | not run | 36.42 dB (tt) | `function` |
+| image attenuation, nominal code 14 | at least 30 dB | not run | 36.52 dB (tt) | `function` |
 | lowpass -3 dB frequency, nominal code 14 | 7.125 to 7.875 MHz | not run | 7.309 MHz (tt) | `function` |
 | trim code found by the search | | 14 / 3 / 29 | 13 / 3 / 27 | `trimmed` |
-| image attenuation after trim | at least 30 dB | 36.16 dB worst (fast_hot) | 36.06 dB worst (fast_hot) | `trimmed` |
-| image attenuation, 30 mismatch samples | at least 27 dB | not run | 35.49 dB worst (tt, sample 27) | `trimmed` |
+| image attenuation after trim | at least 30 dB | 36.27 dB worst (fast_hot) | 36.16 dB worst (fast_hot) | `trimmed` |
+| image attenuation, 30 mismatch samples | at least 27 dB | not run | 35.55 dB worst (tt, sample 27) | `trimmed` |
 | lowpass -3 dB frequency after trim | 7.125 to 7.875 MHz | 7.238 to 7.402 MHz | 7.345 to 7.702 MHz | `trimmed` |
-| polyphase centre after trim | 1.9 to 2.1 MHz | 1.922 to 1.960 MHz | 1.932 to 2.017 MHz | `trimmed` |
-| search error | at most 1 LSB | 0.37 LSB (tt) | 0.39 LSB (slow_cold) | `trimmed` |
+| polyphase centre after trim | 1.9 to 2.1 MHz | 1.948 to 1.987 MHz | 1.958 to 2.045 MHz | `trimmed` |
+| search error | at most 1 LSB | 0.37 LSB (tt) | 0.42 LSB (slow_cold) | `trimmed` |
 | output offset I, Q (3 sigma, 30 samples) | at most 20 mV | not run | 7.49 mV, 7.20 mV | `offset` |
+| the model's output offset (3 sigma, no limit) | | | 7.05 / 6.84 / 7.35 mV | `model` |
 | opamp loop phase margin | at least 55 deg | 68.2 deg (fast_hot) | 64.8 deg (fast_hot) | `loopgain` |
 | CMFB loop phase margin | at least 55 deg | 69.3 deg (fast_hot) | 64.4 deg (fast_hot) | `loopgain` |
 | opamp alone in int2, polyphase (own row) | at least 55 deg | | 64.4 deg (fast_hot, `signoff/opamp.toml` in the same run) | `opamp_loop` |
 | output common-mode error after start-up | at most 50 mV | not run | 3.97 mV (tt) | `startup` |
-| the same, 30 mismatch samples at each corner (own row) | at most 50 mV | not run | 13.55 mV (fast_hot, sample 12) | `cm_mismatch` |
-| THD at 1.0 V peak differential (own row) | at most -80 dB | not run | -81.59 dB (slow_cold) | `swing` |
+| the same, 30 mismatch samples at each corner (own row) | at most 50 mV | not run | 13.53 mV (fast_hot, sample 12) | `cm_mismatch` |
+| THD at 1.0 V peak differential (own row) | at most -80 dB | not run | -81.56 dB (slow_cold) | `swing` |
+| lowpass -3 dB frequency at -40 and 85 C, trimmed at 27 C (own row) | 7.125 to 7.875 MHz | not run | 7.227 to 7.812 MHz | `room_trim` |
+| polyphase centre at -40 and 85 C, trimmed at 27 C (own row) | 1.9 to 2.1 MHz | not run | 1.920 to 2.090 MHz | `room_trim` |
 | power, both channels | at most 16 mW | not run | 11.32 mW | `power` |
 | input-referred noise (stretch) | at most 150 uV | not run | 119.7 uV | `noise` |
-| model against transistors, image | at most 1.5 dB | | 0.17 dB worst (slow_cold) | `model` |
+| model against transistors, image | at most 1.5 dB | | 0.009 dB worst (slow_cold) | `model` |
+| model against transistors, lowpass corner (own row) | within 1% | | +0.09 to +0.15% | `model` |
+| model against transistors, polyphase centre (own row) | within 1% | | -0.02 to +0.02% | `model` |
 
 Image figures are the worse of outI and outQ, and the lowpass corner and
 polyphase centre are read from the channel farther from its target. The
-`model` row compares the Python model (`siamesebiquad/model.py`), fed by
+`model` rows compare the Python model (`siamesebiquad/model.py`), fed by
 block simulations at the corner, with the transistors at the code their own
-search finds. The model's lowpass corner runs 1.7 to 4.9% and its polyphase
-centre 0.8 to 3.7% below the transistors' (`model_capacitance` in
-`signoff/pending`). The model's output offset, 9.92 mV at tt, stands beside
-the `offset` bench's 7.49 mV at 3 sigma (same run); the model still types
-its pair size and coefficient (`model_offset` in `signoff/pending`).
+search finds; the model's own search finds the same code at every corner.
+The model reads Cf as the current into the bus, and places the switches,
+the resistor ends and the bus that the block run measures, each once
+(design notes). The model's output offset takes the kit's threshold and
+resistor coefficients from its `models_global.spice`, the drawn sizes of the
+opamp's pair, cascodes, loads and degeneration from `spice/opamp.spice`, and
+their gm, gds and currents from an operating point of the schematic opamp
+at the corner (`benches/offset_op.sp`). Its input offset sigma is 0.620,
+0.600 and 0.650 mV an opamp, against the plan's 1.0 mV.
+
+The tester trims once, at 27 C. The `room_trim` bench trims each corner's
+process, supply and passives at 27 C and then measures at -40 C and 85 C
+with that code; the datasheet tables every corner and crossing. In the same
+run the six corners read 7.227 MHz (tt, 85 C) to 7.851 MHz (ff_hot_high,
+-40 C) for the lowpass corner and 1.920 MHz (tt, 85 C) to 2.090 MHz
+(fast_hot, -40 C) for the polyphase centre, with the image at 35.74 dB or
+more. Each deck of the bench prints a res_high_po probe, which reads 12101,
+12450 and 12860 Ohm at -40, 27 and 85 C at tt, and the bench fails unless it
+rises by more than 1% from each temperature to the next.
 
 At the crossings of `signoff/crossings.toml` (the same run, extracted
-opamp) the search finds codes 27, 31 (saturated, 3.78 LSB short) and 0
-(saturated, 1.61 LSB short) at ff_lowv_hot, ss_cold_low and ff_hot_high,
+opamp) the search finds codes 27, 31 (saturated, 3.74 LSB short) and 0
+(saturated, 1.64 LSB short) at ff_lowv_hot, ss_cold_low and ff_hot_high,
 with the lowpass corner at 7.706, 7.750 and 7.411 MHz, the polyphase centre
-at 2.014, 2.055 and 1.925 MHz and the image at 35.64 dB or more. The loop
+at 2.042, 2.083 and 1.952 MHz and the image at 35.74 dB or more. The loop
 margins are 60.7 degrees or more (ss_cold_low), the common-mode margins
 59.1 degrees or more (ss_cold_low), the common-mode error after start-up
-3.71 mV or less, and THD at full swing -83.06 dB at ss_cold_low and
+3.71 mV or less, and THD at full swing -83.03 dB at ss_cold_low and
 -76.18 dB at ff_lowv_hot (limits -80 and -75 dB). The rows not met and the
-parts not built yet are in `signoff/pending`, which CI prints. The CI run of
-commit 3718559, whose trim tone steps 2 ns, gives the same worst figures
-but for the search error (0.42 LSB at slow_cold; 3.74 and 1.64 LSB at
-ss_cold_low and ff_hot_high); three of the 30 mismatch samples at tt moved
-their image by up to 0.17 dB, none of them the worst.
+parts not built yet are in `signoff/pending`, which CI prints.
 
 Schematic and extracted opamp side by side at the three corners:
 
 | Figure | Schematic tt / slow_cold / fast_hot | Extracted tt / slow_cold / fast_hot |
 |---|---|---|
 | loop_pm (deg) | 70.6 / 72.8 / 68.2 | 66.7 / 68.7 / 64.8 |
-| cm_loop_pm (deg) | 73.2 / 76.1 / 69.3 | 68.1 / 70.9 / 64.4 |
-| image after trim (dB) | 36.26 / 36.18 / 36.16 | 36.25 / 36.33 / 36.06 |
+| cm_loop_pm (deg) | 73.3 / 76.1 / 69.3 | 68.1 / 70.9 / 64.4 |
+| image after trim (dB) | 36.37 / 36.28 / 36.27 | 36.35 / 36.43 / 36.16 |
 | lp_f3db after trim (MHz) | 7.238 / 7.271 / 7.402 | 7.451 / 7.345 / 7.702 |
-| pp_centre after trim (MHz) | 1.922 / 1.931 / 1.960 | 1.958 / 1.932 / 2.017 |
+| pp_centre after trim (MHz) | 1.948 / 1.957 / 1.987 | 1.985 / 1.958 / 2.045 |
 
 The loaded GBW after trim, printed by the `model` bench from
 `benches/model_blocks.sp` with the int1 lowpass load at the extracted run's
@@ -104,8 +119,9 @@ codes (13, 3 and 27), is 128.6, 137.6 and 117.1 MHz, within 8.5% of their
 mean against the plan's 15%, and the DC gain into that load 69.8, 74.9 and
 63.0 dB (extracted opamp, same run). On the schematic the search finds
 codes 14 and 29 at tt and fast_hot, where the extracted opamp finds 13 and
-27, and the lowpass corner after trim sits 1 to 4% lower. The opamp's wiring capacitance is 4193 fF in all
-(`signoff run signoff/opamp.toml`, pex figure, same run).
+27, and the lowpass corner after trim sits 1 to 4% lower, so the centring
+is set on the extracted opamp. The opamp's wiring capacitance is 4193 fF in
+all (`signoff run signoff/opamp.toml`, pex figure, same run).
 
 At the code each corner trims to, the int2 residual lag at 7.5 MHz (the
 `integrator` bench at every code, extracted opamp, commit 6540a3e) is
@@ -113,14 +129,15 @@ At the code each corner trims to, the int2 residual lag at 7.5 MHz (the
 -7.51 mrad at fast_hot (code 27), inside the plan's 10 mrad. Over all 32
 codes it runs from -11.4 to +15.1 mrad at tt, -1.1 to +36.5 mrad at
 slow_cold and -22.5 to -5.4 mrad at fast_hot; those ends are codes the
-search does not reach at those corners.
+search does not reach at those corners. The integrator bench holds no Rc
+and its opamp is today's, so Rc's change since does not move it.
 
 Records too long for CI use the model: `make model-records` writes
-`doc/model_records.md`. Its figures are from commit b7eac61, with an opamp
-two designs back, and have not been made again since (issue of the
-room-temperature trim). 1000 mismatch samples at tt, each trimmed by the
-search on itself, gave 100% yield against both 27 and 30 dB (worst
-35.38 dB).
+`doc/model_records.md`, made at commit 936b375 with the design of this
+README. 1000 mismatch samples at tt, each trimmed by the search on itself,
+gave 100% yield against both 27 and 30 dB (worst 35.45 dB, median
+36.17 dB), and their drawn opamp offsets give 7.06 and 6.75 mV of output
+offset at 3 sigma on I and Q, beside the model's own 7.05 mV.
 
 ### Common mode and tail headroom
 
@@ -155,9 +172,9 @@ vcm; 3 sigma from the samples' standard deviation) spreads as follows:
 
 | Corner | Worst sample of the four opamps | 3 sigma of one opamp, worst position | Largest mean | Run |
 |---|---|---|---|---|
-| tt | 12.79 mV | 12.2 mV | 4.3 mV | `cm_startup_mismatch` in `make signoff` on the sources of b276564 |
+| tt | 12.79 mV | 12.2 mV | 4.3 mV | `cm_startup_mismatch` in the CI run of 802d212 |
 | slow_cold | 10.67 mV | 11.1 mV | 3.3 mV | the same |
-| fast_hot | 13.55 mV | 13.9 mV | 3.6 mV | the same |
+| fast_hot | 13.53 mV | 13.9 mV | 3.6 mV | the same |
 | ss_cold_low | 10.01 mV | 10.7 mV | 2.9 mV | `make cm-mismatch-crossing` on the sources of 6540a3e |
 
 Every sample holds the locked 50 mV and each 3 sigma spread the plan's
@@ -166,8 +183,8 @@ Every sample holds the locked 50 mV and each 3 sigma spread the plan's
 ## Planted faults
 
 Each fault is a patch in `tests/faults/` that signoff applies to a copy of the
-project; each must fail the check named, and in `make signoff` on the sources
-of commit b276564 each did.
+project; each must fail the check named, and in the CI run of commit 802d212
+each did.
 
 | Patch | Slip | Caught by |
 |---|---|---|
@@ -205,15 +222,15 @@ The bench also prints `room_pp_mv` and `room_lp_mv`, the least Vds - Vdsat
 of the output NMOS of both int2 opamps over the settled window, read from
 the simulated devices (the bench finds them in the netlist it runs as the
 nfet with drain `outp` or `outn` and gate `d1p` or `d1n`). With the drawn
-opamp extracted in all four positions (`make signoff` on the sources of
-commit b276564: the `swing_thd` row at slow_cold and the two crossing rows
-of `signoff/crossings.toml`), the worse of outI and outQ:
+opamp extracted in all four positions (the CI run of commit 802d212: the
+`swing_thd` row at slow_cold and the two crossing rows of
+`signoff/crossings.toml`), the worse of outI and outQ:
 
 | Corner | Code | Polyphase, +2 MHz | Lowpass, 1 MHz | Lowest output, pp / lp | Above Vdsat, pp / lp | Wall time |
 |---|---|---|---|---|---|---|
-| slow_cold | 3 | -81.59 dB | -84.46 dB | 0.141 / 0.142 V | 76.9 / 75.6 mV | 2 min 56 s |
-| ss_cold_low (crossings) | 31, saturated | -83.06 dB | -84.75 dB | 0.141 / 0.141 V | 76.3 / 74.5 mV | 3 min 2 s |
-| ff_lowv_hot (crossings) | 27 | -76.18 dB | -78.31 dB | 0.142 / 0.142 V | 45.7 / 42.8 mV | 2 min 41 s |
+| slow_cold | 3 | -81.56 dB | -84.46 dB | 0.141 / 0.142 V | 76.9 / 75.6 mV | 3 min 12 s |
+| ss_cold_low (crossings) | 31, saturated | -83.03 dB | -84.75 dB | 0.141 / 0.141 V | 76.3 / 74.5 mV | 4 min 16 s |
+| ff_lowv_hot (crossings) | 27 | -76.18 dB | -78.31 dB | 0.142 / 0.142 V | 45.6 / 42.8 mV | 3 min 56 s |
 
 The limits are -80 dB at the cold corners and -75 dB at ff, 1.71 V, 85 C.
 The wall times are from the run folders of that run, with other benches
@@ -226,31 +243,32 @@ ff_lowv_hot read -74.85 dB with 0.133 V at the bottom (design notes).
 
 ## Run time
 
-The whole of `.ci/run` on a clean clone of commit b3fb474, alone on this
-machine (8 cores), took 14 min 24 s of wall time and 83.3 min of CPU time
-(4755.6 s user and 240.4 s system, `/usr/bin/time -v`) and ended with exit
-status 0; every figure of the macro and crossing rows matched the CI run of
-commit 3718559 (empty HOME,
-14 min 23 s). `make signoff` writes each configuration's share to
-`build/run-times.txt`:
+The whole of `.ci/run` on a clean clone of commit 802d212 with an empty
+HOME, alone on this machine (8 cores), took 14 min 24 s of wall time and
+90.2 min of CPU time (5162.1 s user and 250.6 s system, `/usr/bin/time -v`)
+and ended with exit status 0. `make signoff` writes each configuration's
+share to `build/run-times.txt`:
 
 | Configuration | Wall | CPU (user and system of its runs) |
 |---|---|---|
-| `signoff/siamesebiquad.toml` | 555 s | 55.7 min |
-| `signoff/crossings.toml` | 265 s | 25.5 min |
-| `signoff/opamp.toml` | 30 s | 1.8 min |
+| `signoff/siamesebiquad.toml` | 553 s | 58.9 min |
+| `signoff/crossings.toml` | 264 s | 29.1 min |
+| `signoff/opamp.toml` | 32 s | 1.9 min |
 
-The rest, about 14 s, is the unit tests and the layout with its extraction.
-Two cores would need at least 42 min, half the CPU time. signoff queues its
+The rest, about 15 s, is the unit tests and the layout with its extraction.
+Two cores would need at least 45 min, half the CPU time. The six
+`room_trim` runs took 65 to 155 s of wall time each in this run, with other
+runs beside them. The whole run took 6.9 min more CPU time than the CI run
+of commit b3fb474 (83.3 min) and the same wall time. signoff queues its
 runs in the order of the rows. In the CI run of commit 97d6734 (17 min 45 s)
 each `swing` run (a trim search and two 10 us transients, about 3 minutes)
 started last and set the wall time of its configuration: at 398 s of the
 macro's spec check (690 s in all) and at 107 s of the crossings' (320 s).
 The swing rows now stand first among the project rows of both
-configurations. The CI run of commit acf3d4b, with the low-Vt
-opamp, took 8 min 59 s; why the standard-device opamp's runs take longer has
-not been broken down beyond the table below. The trim tone now steps 2 ns
-instead of 1 ns (design notes).
+configurations, with the `room_trim` rows after them. The CI run of commit
+acf3d4b, with the low-Vt opamp, took 8 min 59 s; why the standard-device
+opamp's runs take longer has not been broken down beyond the table below.
+The trim tone now steps 2 ns instead of 1 ns (design notes).
 
 Other runs, one ngspice thread each:
 
