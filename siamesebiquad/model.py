@@ -73,9 +73,9 @@ SWITCH_GROUPS = ("ri_lp", "rq_lp", "rw1_lp", "rw2_lp", "ri_pp", "rq_pp", "rw_pp"
 
 # elements switched onto each integrator's summing node, and the mode in which each conducts
 SUMMING_NODE = {
-    1: {"ri_lp": "lowpass", "rq_lp": "lowpass", "rw1_lp": "lowpass",
-        "ri_pp": "polyphase", "rq_pp": "polyphase", "rw1_pp": "polyphase", "rc1": "polyphase"},
-    2: {"rw2_lp": "lowpass", "rw2_pp": "polyphase", "rc2": "polyphase"},
+    1: {"ri_lp": LOWPASS, "rq_lp": LOWPASS, "rw1_lp": LOWPASS,
+        "ri_pp": POLYPHASE, "rq_pp": POLYPHASE, "rw1_pp": POLYPHASE, "rc1": POLYPHASE},
+    2: {"rw2_lp": LOWPASS, "rw2_pp": POLYPHASE, "rc2": POLYPHASE},
 }
 OPAMPS = tuple(f"{channel}{integrator}" for channel in CHANNELS for integrator in INTEGRATORS)
 

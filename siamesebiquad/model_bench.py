@@ -72,7 +72,7 @@ def opamp_offset_sigma(folder, header):
     coefficients = kit.mismatch_coefficients(kit.global_models(header))
     pair, cascode, load, *degeneration = kit.drawn_devices(ROOT / OPAMP_NETLIST, "opamp", (PAIR, CASCODE, LOAD) + DEGENERATION)
     if len({(unit.model, unit.w_um, unit.l_um, unit.mult) for unit in degeneration}) != 1:
-        raise MeasurementError(f"the degeneration units {', '.join(DEGENERATION)} are not equal")
+        raise NetlistError(f"the degeneration units {', '.join(DEGENERATION)} are not equal")
 
     def threshold(device):
         return model.threshold_sigma_v(coefficients[device.model], device.w_um, device.l_um, device.mult)

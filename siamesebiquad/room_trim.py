@@ -4,9 +4,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from .errors import MeasurementError, SimulationError, TrimError
-from .figures import CENTRE_TARGET_HZ, LOWPASS_TARGET_HZ, filter_figures
-from .spice import bench_setup, run, spiceinit
-from .trimmed import bench_deck, probe_ohm, trim_search
+from .figures import CENTRE_TARGET_HZ, LOWPASS_TARGET_HZ
+from .spice import bench_setup
+from .trimmed import probe_ohm, report_trim, sweep, trim_search
 
 TRIM_C = 27.0
 EXTREMES_C = (-40.0, 85.0)
@@ -25,12 +25,7 @@ def label(temperature_c):
 def sweep_at(folder, header, netlist, code, temperature_c):
     """The function bench's sweeps at one temperature, with the probe's value."""
     work = folder / f"sweep_{label(temperature_c)}"
-    work.mkdir(exist_ok=True)
-    spiceinit(work)
-    deck = work / "function.sp"
-    deck.write_text(bench_deck("benches/function.sp", code, header, netlist, temperature_c))
-    log = run(deck, work)
-    figures, missing = filter_figures(work)
+    figures, missing, log = sweep(work, header, netlist, code, temperature_c)
     for name in FIGURES:
         if name not in figures:
             raise MeasurementError(f"no {name} at {temperature_c:g} C: {missing.get(name, 'not measured')}")
@@ -79,9 +74,7 @@ def main():
         print(f"room_trim: {error}", file=sys.stderr)
         return 1
 
-    print(f"trim_code = {result.code}")
-    print(f"trim_error_lsb = {result.error_lsb:.4f}")
-    print(f"trim_saturated = {int(result.saturated)}")
+    report_trim(result)
     for temperature, value in sorted(probes.items()):
         print(f"probe_ohm_{label(temperature)} = {value:.2f}")
     for temperature, figures in sorted(swept.items()):

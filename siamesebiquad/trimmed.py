@@ -67,6 +67,8 @@ def trim_search(folder, header, netlist, vdd, temperature_c=None, probes=None):
 
     With temperature_c each tone run adds its probe's value to the list probes.
     """
+    if temperature_c is not None and probes is None:
+        raise ValueError("a search at its own temperature needs a list for the probe values")
 
     def measure_lag(code):
         name = f"tone_code{code:02d}"
@@ -93,17 +95,28 @@ def trim_search(folder, header, netlist, vdd, temperature_c=None, probes=None):
     return search(measure_lag)
 
 
+def sweep(work, header, netlist, code, temperature_c=None):
+    """The function bench's sweeps at one code in their own folder, with the figures and the log."""
+    work.mkdir(exist_ok=True)
+    spiceinit(work)
+    deck = work / "function.sp"
+    deck.write_text(bench_deck("benches/function.sp", code, header, netlist, temperature_c))
+    log = run(deck, work)
+    figures, missing = filter_figures(work)
+    return figures, missing, log
+
+
 def trim_and_sweep(folder, header, netlist, vdd):
     """The tester's search on the transistors, then the filter figures at the found code."""
     result = trim_search(folder, header, netlist, vdd)
-    sweep = folder / "sweep"
-    sweep.mkdir(exist_ok=True)
-    spiceinit(sweep)
-    deck = sweep / "function.sp"
-    deck.write_text(bench_deck("benches/function.sp", result.code, header, netlist))
-    run(deck, sweep)
-    figures, missing = filter_figures(sweep)
+    figures, missing, _ = sweep(folder / "sweep", header, netlist, result.code)
     return result, figures, missing
+
+
+def report_trim(result):
+    print(f"trim_code = {result.code}")
+    print(f"trim_error_lsb = {result.error_lsb:.4f}")
+    print(f"trim_saturated = {int(result.saturated)}")
 
 
 def main():
@@ -114,9 +127,7 @@ def main():
         print(f"trimmed: {error}", file=sys.stderr)
         return 1
 
-    print(f"trim_code = {result.code}")
-    print(f"trim_error_lsb = {result.error_lsb:.4f}")
-    print(f"trim_saturated = {int(result.saturated)}")
+    report_trim(result)
     report(figures, missing)
     return 0
 

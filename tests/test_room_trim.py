@@ -44,3 +44,8 @@ def test_the_figure_is_the_temperature_farther_from_its_target():
     swept[85.0]["lp_f3db_mhz"] = 7.30
     assert room_trim.farthest_of(swept, "lp_f3db_mhz", 7.5) == 7.81
     assert room_trim.label(-40.0) == "m40" and room_trim.label(85.0) == "85"
+
+
+def test_a_search_at_its_own_temperature_needs_a_list_for_the_probes(tmp_path):
+    with pytest.raises(ValueError, match="probe values"):
+        trimmed.trim_search(tmp_path, "/corner/header.spice", "/corner/cells.spice", 1.8, 27.0)
