@@ -1,4 +1,4 @@
-* offset weights: operating point of the schematic opamp for the model's input offset
+* offset weights and pair linearity: operating point of the schematic opamp for the model
 .include spice/bias.spice
 .include spice/opamp.spice
 
@@ -23,9 +23,10 @@ vfbn outn inp 0
 op
 let gm_pair = @m.xdut.xminp.msky130_fd_pr__pfet_01v8[gm]
 let gds_pair = @m.xdut.xminp.msky130_fd_pr__pfet_01v8[gds]
+let id_pair = abs(@m.xdut.xminp.msky130_fd_pr__pfet_01v8[id])
 let gm_load = @m.xdut.xmloadp.msky130_fd_pr__nfet_01v8[gm]
 let id_load = abs(@m.xdut.xmloadp.msky130_fd_pr__nfet_01v8[id])
 let v_deg = v(xdut.degp)
-print gm_pair gds_pair gm_load id_load v_deg
+print gm_pair gds_pair id_pair gm_load id_load v_deg
 .endc
 .end

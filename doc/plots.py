@@ -221,6 +221,49 @@ def model_plot(run, corners, source, path):
     save(figure, path)
 
 
+# Two-tone intermodulation
+
+IM3_CASES = (("pp", "inband_pp", "polyphase, +1.9 and +2.1 MHz"), ("lp", "outband_lp", "lowpass, 10 and 22 MHz"))
+TWOTONE_CORNER = "tt"
+
+
+def read_twotone(log):
+    if not log.is_file():
+        raise PlotError(f"{log} does not exist")
+    names = []
+    for case, plan, _ in IM3_CASES:
+        names += [f"iip3_{plan}_dbv", f"model_iip3_{plan}_dbv"]
+        names += [f"{kind}_{case}_{level}_dbv" for kind in ("tone", "im3_pins") for level in (0, 1)]
+    return read_figures(log.read_text(), names)
+
+
+def im3_plot(run, source, path):
+    """Tone and IM3 at the pins against the tone level, model lines and transistor points."""
+    values = read_twotone(corner_folder(run, "twotone", TWOTONE_CORNER) / "command.log")
+    figure, axes = plt.subplots(1, len(IM3_CASES), figsize=SIZE_INCHES, dpi=DPI)
+    for axis, (case, plan, label) in zip(axes, IM3_CASES):
+        model_iip3 = values[f"model_iip3_{plan}_dbv"]
+        measured = values[f"iip3_{plan}_dbv"]
+        level = np.linspace(-40.0, max(model_iip3, measured) + 5.0, 50)
+        axis.plot(level, level, color="black", linewidth=1, label="tone")
+        axis.plot(level, 3 * level - 2 * model_iip3, color="tab:blue", label=f"IM3, model ({model_iip3:.1f} dBV)")
+        axis.plot(level, 3 * level - 2 * measured, color="tab:orange", linestyle="--", linewidth=1,
+                  label=f"IM3, transistors ({measured:.1f} dBV)")
+        tones = [values[f"tone_{case}_{index}_dbv"] for index in (0, 1)]
+        products = [values[f"im3_pins_{case}_{index}_dbv"] for index in (0, 1)]
+        axis.plot(tones, products, "o", color="tab:orange", label="transistor runs")
+        axis.plot([model_iip3], [model_iip3], "s", color="tab:blue")
+        axis.set_ylim(-140, max(model_iip3, measured) + 10)
+        axis.set_xlabel("tone at the pins (dBV rms)")
+        axis.set_title(label, fontsize=9)
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=7, loc="upper left")
+    axes[0].set_ylabel("referred to the pins (dBV rms)")
+    figure.suptitle(f"Two-tone intermodulation at {TWOTONE_CORNER}, per tone, worse product and channel, {source}",
+                    fontsize=10)
+    save(figure, path)
+
+
 def colours(corners):
     return [plt.get_cmap("tab10")(index) for index in range(len(corners))]
 
@@ -247,6 +290,7 @@ def main(argv=None):
         trim(run, corners, source, out / "plot_trim.png")
         loop(run, corners, source, out / "plot_loopgain.png")
         model_plot(run, corners, source, out / "plot_model.png")
+        im3_plot(run, source, out / "plot_im3.png")
     except (PlotError, DatasheetError, MeasurementError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

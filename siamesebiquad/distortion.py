@@ -113,3 +113,82 @@ def thd(time, signal, freq, cycles, fitted=FITTED, counted=COUNTED):
 
     return {"thd_db": 20 * math.log10(distortion / tone), "amplitude": tone,
             "hd2_db": level(2), "hd3_db": level(3), "drift_db": drift_db}
+
+
+# points of the simulator's own grid per cycle of the highest frequency fitted
+POINTS_PER_TOP = 8
+
+
+def line_spectrum(time, signal, base_hz, top_hz, periods, end=None):
+    """Phasors at every multiple of base_hz up to top_hz over whole periods ending at end.
+
+    Two tones and their products are all multiples of the tones' common frequency, so one
+    window of whole periods of it holds each of them exactly. The series is fitted by weighted
+    least squares on the simulator's points, which on an even grid is the DFT itself. The result
+    holds the phasor of harmonic k of base_hz at index k (index 0 is the mean).
+    """
+    _check_tone(base_hz, periods)
+    if not (isinstance(top_hz, (int, float)) and math.isfinite(top_hz) and top_hz >= base_hz):
+        raise MeasurementError(f"top_hz must be a finite frequency of at least base_hz, got {top_hz!r}")
+    arrays = _checked_arrays({"time": time, "signal": signal})
+    time, signal = arrays["time"], arrays["signal"]
+    count = int(math.floor(top_hz / base_hz + 1e-9))
+
+    # window of whole periods ending at end
+    period = 1.0 / base_hz
+    end = float(time[-1]) if end is None else float(end)
+    start = end - periods * period
+    if start < float(time[0]) - SPAN_TOLERANCE * period or end > float(time[-1]) + SPAN_TOLERANCE * period:
+        raise CaptureError(
+            f"capture from {float(time[0]):.6g} s to {float(time[-1]):.6g} s does not hold {periods} periods"
+            f" of {base_hz:g} Hz ending at {end:.6g} s"
+        )
+    first = max(int(np.searchsorted(time, start, side="right")) - 1, 0)
+    last = min(int(np.searchsorted(time, end, side="left")) + 1, time.size)
+    points, values = time[first:last].copy(), signal[first:last].copy()
+
+    # the window's own ends, interpolated where the grid does not fall on them
+    values[0] = np.interp(start, time, signal)
+    values[-1] = np.interp(end, time, signal)
+    points[0], points[-1] = start, end
+    steps = np.diff(points)
+    if np.any(steps <= 0):
+        raise CaptureError("the window's time points are not strictly increasing")
+    longest = float(steps.max())
+    if longest > 1.0 / (POINTS_PER_TOP * top_hz):
+        raise CaptureError(
+            f"capture is too coarse for {top_hz:g} Hz: a time step of {longest:.3g} s exceeds"
+            f" 1/{POINTS_PER_TOP} of its cycle"
+        )
+
+    # weighted least squares, by the normal equations of a near-orthogonal basis
+    weights = np.zeros(points.size)
+    weights[:-1] += steps / 2
+    weights[1:] += steps / 2
+    phase = 2 * np.pi * base_hz * (points - start)
+    orders = np.arange(1, count + 1)
+    basis = np.empty((points.size, 2 * count + 1))
+    basis[:, 0] = 1.0
+    basis[:, 1::2] = np.cos(np.outer(phase, orders))
+    basis[:, 2::2] = np.sin(np.outer(phase, orders))
+    weighted = basis * weights[:, None]
+    gram = basis.T @ weighted
+    try:
+        coefficients = np.linalg.solve(gram, weighted.T @ values)
+    except np.linalg.LinAlgError:
+        raise CaptureError(f"the window's {points.size} points cannot resolve {count} harmonics of {base_hz:g} Hz") from None
+    if np.linalg.cond(gram) > 1e6:
+        raise CaptureError(f"the window's {points.size} points cannot resolve {count} harmonics of {base_hz:g} Hz")
+    phasors = np.empty(count + 1, dtype=complex)
+    phasors[0] = coefficients[0]
+    phasors[1:] = coefficients[1::2] - 1j * coefficients[2::2]
+    return phasors
+
+
+def bin_of(freq_hz, base_hz):
+    """Index of a frequency in a line spectrum of base_hz, refused unless it falls on a line."""
+    ratio = abs(freq_hz) / base_hz
+    index = int(round(ratio))
+    if index < 1 or abs(ratio - index) > 1e-6:
+        raise MeasurementError(f"{freq_hz:g} Hz is not a multiple of the window's {base_hz:g} Hz")
+    return index

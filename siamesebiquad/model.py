@@ -89,7 +89,7 @@ class ModelError(ValueError):
 
 POSITIVE = (
     "ri_lp", "rq_lp", "rw1_lp", "rw2_lp", "ri_pp", "rq_pp", "rw_pp", "rc", "r_scale",
-    "cf_fixed_f", "cf_unit_f", "dc_gain", "gbw_hz", "temperature_k",
+    "cf_fixed_f", "cf_unit_f", "dc_gain", "gbw_hz", "temperature_k", "pair_scale_v",
 )
 NON_NEGATIVE = (
     "rz", "tgate_ohm", "source_ohm", "cin_f", "offset_sigma_v", "noise_v_rthz", "output_ohm",
@@ -132,6 +132,9 @@ class Parameters:
     noise_v_rthz: float = None
     output_ohm: float = None
     code_ref: int = None
+    # The input pair's differential current is I tanh(vd / pair_scale_v) with pair_scale_v = 2 n Ut,
+    # taken as 2 Id / gm of one pair device at the corner.
+    pair_scale_v: float = None
 
     # wiring and bench load, per side; the bus is trim_cap's own at code 0 and the integrator's wire
     sum_wire_f: float = None
@@ -221,6 +224,7 @@ def nominal_parameters(**changes):
         bit_units=(1, 2, 4, 8, 16),
         dc_gain=3000.0, gbw_hz=150e6, pole2_hz=600e6, cin_f=0.3e-12,
         offset_sigma_v=1.2e-3, noise_v_rthz=6e-9, output_ohm=0.0, code_ref=NOMINAL_CODE,
+        pair_scale_v=0.070,
         # channel and integrator wires; the bus is trim_cap's at code 0 at tt and the integrator's wire
         sum_wire_f=20e-15, bus_wire_f=53.5e-15 + INTEGRATOR_BUS_WIRE_F, out_wire_f=70e-15,
         plate_wire_f=(3e-15, 4e-15, 6e-15, 10e-15, 20e-15),
@@ -332,6 +336,7 @@ class _Network:
         self.drive = np.zeros((size, len(CHANNELS)), dtype=complex)
         self.noise = []
         self.four_kt = 4.0 * BOLTZMANN * parameters.temperature_k
+        self.input_total = {}
 
         for channel in CHANNELS:
             for integrator in INTEGRATORS:
@@ -418,6 +423,7 @@ class _Network:
     def _lowpass(self, channel):
         at = lambda name: self.index(channel, name)
         total = self.resistor(channel, "ri_lp", at("s1"), None, source=True)
+        self.input_total[channel] = total
         self.drive[at("s1"), CHANNELS.index(channel)] += 1.0 / total
         self.resistor(channel, "rq_lp", at("s1"), at("o1"))
         self.resistor(channel, "rw1_lp", at("s1"), at("o2"), sign=-1)
@@ -426,6 +432,7 @@ class _Network:
     def _polyphase(self, channel):
         at = lambda name: self.index(channel, name)
         total = self.resistor(channel, "ri_pp", at("s1"), None, source=True)
+        self.input_total[channel] = total
         self.drive[at("s1"), CHANNELS.index(channel)] += 1.0 / total
         self.resistor(channel, "rq_pp", at("s1"), at("o1"))
         self.resistor(channel, "rw1_pp", at("s1"), at("o2"), sign=-1)
@@ -439,12 +446,30 @@ class _Network:
 
     # solutions
 
+    def excitation(self, inputs):
+        """Right-hand side for source phasors {'i': vi, 'q': vq}, the same or one a frequency."""
+        sources = np.array([np.broadcast_to(np.asarray(inputs[channel], dtype=complex), self.freq.shape)
+                            for channel in CHANNELS])
+        return (self.drive @ sources).T
+
+    def solve(self, rhs):
+        """Every unknown at every frequency, for a right-hand side a frequency."""
+        return np.linalg.solve(self.matrix, np.asarray(rhs, dtype=complex)[..., None])[..., 0]
+
     def outputs(self, inputs):
         """Channel outputs for input phasors {'i': vi, 'q': vq}."""
-        excitation = self.drive @ np.array([inputs[channel] for channel in CHANNELS], dtype=complex)
-        rhs = np.broadcast_to(excitation, (self.freq.size, excitation.size))[..., None]
-        solution = np.linalg.solve(self.matrix, rhs)[..., 0]
+        solution = self.solve(self.excitation(inputs))
         return {channel: solution[:, self.index(channel, "o2")] for channel in CHANNELS}
+
+    def pins(self, inputs, solution):
+        """Differential voltage at each channel's input pins, behind the source resistance."""
+        p = self.parameters
+        result = {}
+        for channel in CHANNELS:
+            source = np.broadcast_to(np.asarray(inputs[channel], dtype=complex), self.freq.shape)
+            current = (source - solution[:, self.index(channel, "s1")]) / self.input_total[channel]
+            result[channel] = source - p.source_ohm * current
+        return result
 
     def adjoint(self, channel):
         """Transfer from every unknown's row to the channel output, by the transposed system."""
@@ -604,6 +629,158 @@ def _ngspice_integral(freq, output_density, gain_squared):
         else:
             total += scale * (math.exp(exponent * ln_freq[step]) - math.exp(exponent * ln_freq[step - 1])) / exponent
     return total
+
+
+# two-tone intermodulation
+
+# the polyphase passband, 1 MHz wide about its centre
+PP_BANDWIDTH_HZ = 1.0e6
+
+
+@dataclass(frozen=True)
+class TonePlan:
+    """Two tones of equal source amplitude and the third-order products read from them.
+
+    A tone's frequency is signed: a positive one drives Q a quarter cycle behind I, a negative one
+    a quarter cycle ahead. A product (m1, m2) lies at m1 f1 + m2 f2.
+    """
+    name: str
+    mode: str
+    f1_hz: float
+    f2_hz: float
+    products: tuple
+
+
+TONE_PLANS = (
+    TonePlan("inband_pp", POLYPHASE, 1.9e6, 2.1e6, ((2, -1), (-1, 2))),
+    TonePlan("inband_lp", LOWPASS, 1.9e6, 2.1e6, ((2, -1), (-1, 2))),
+    # blockers on the image side, so that 2 f1 - f2 lands at +2 MHz in the passband
+    TonePlan("outband_pp", POLYPHASE, -10e6, -22e6, ((2, -1),)),
+    TonePlan("outband_lp", LOWPASS, 10e6, 22e6, ((2, -1),)),
+)
+THIRD_ORDER = ((2, -1), (-1, 2))
+
+
+def tone_plan(name):
+    for plan in TONE_PLANS:
+        if plan.name == name:
+            return plan
+    raise ModelError(f"no tone plan {name!r}; the plans are {', '.join(plan.name for plan in TONE_PLANS)}")
+
+
+def in_passband(mode, freq_hz):
+    if mode == LOWPASS:
+        return 0 < abs(freq_hz) <= LOWPASS_TARGET_HZ
+    if mode == POLYPHASE:
+        return abs(freq_hz - CENTRE_TARGET_HZ) <= PP_BANDWIDTH_HZ / 2
+    raise ModelError(f"mode must be {LOWPASS!r} or {POLYPHASE!r}, got {mode!r}")
+
+
+def im3_frequency(plan, product):
+    """Signed frequency of a third-order product, refused unless it lies in the passband.
+
+    A product outside the passband is attenuated by the filter after it is made, so it would
+    read as a far better intercept than the one that a wanted signal meets.
+    """
+    if product not in THIRD_ORDER:
+        raise ModelError(f"product {product!r} is not a third-order intermodulation product {THIRD_ORDER}")
+    if plan.mode not in (LOWPASS, POLYPHASE):
+        raise ModelError(f"mode must be {LOWPASS!r} or {POLYPHASE!r}, got {plan.mode!r}")
+    if plan.f1_hz == plan.f2_hz or plan.f1_hz == 0 or plan.f2_hz == 0:
+        raise ModelError(f"tone plan {plan.name}: the tones must differ and lie off DC")
+    freq = product[0] * plan.f1_hz + product[1] * plan.f2_hz
+    if not in_passband(plan.mode, freq):
+        raise ModelError(
+            f"tone plan {plan.name}: the product {product} lies at {freq / 1e6:+.3f} MHz, outside the"
+            f" {plan.mode} passband"
+        )
+    return freq
+
+
+def quadrature_inputs(freq_hz):
+    """Source phasors of a tone at a signed frequency: Q lags I for a positive one."""
+    return {"i": 1.0 + 0j, "q": complex(np.exp(-0.5j * math.pi * np.sign(freq_hz)))}
+
+
+def _signed(phasor, freq_hz):
+    # A real signal Re(a exp(j |w| t)) is Re(conj(a) exp(j w t)) at a negative w.
+    return phasor if freq_hz > 0 else np.conj(phasor)
+
+
+def intermodulation(parameters, plan, code=NOMINAL_CODE):
+    """Pin tones, output products and pin-to-output gain of each product, for 1 V at each source.
+
+    The opamp's input pair carries the cubic term of its tanh, -vd^3 / (3 pair_scale_v^2), which
+    acts as a source in series with its input. The network is solved at f1 and f2, the cube's
+    part at the product's frequency is formed at every opamp input, and the network is solved
+    again there with those sources. Results are per channel: pin amplitudes at f1 and f2, and per
+    product its frequency, output amplitude and the gain from the pins at that frequency.
+    """
+    products = {product: im3_frequency(plan, product) for product in plan.products}
+    tones = (plan.f1_hz, plan.f2_hz)
+    network = _Network(parameters, plan.mode, code, np.abs(tones))
+    sources = [quadrature_inputs(freq) for freq in tones]
+    inputs = {channel: np.array([source[channel] for source in sources]) for channel in CHANNELS}
+    solution = network.solve(network.excitation(inputs))
+    pins = network.pins(inputs, solution)
+    signed = [_signed(solution[k], tones[k]) for k in range(2)]
+
+    result = {channel: {"pin1": abs(pins[channel][0]), "pin2": abs(pins[channel][1]), "products": {}}
+              for channel in CHANNELS}
+    for product, freq in products.items():
+        first, second = (signed[0], signed[1]) if product == (2, -1) else (signed[1], signed[0])
+        cube = 0.75 * first ** 2 * np.conj(second)
+
+        # the products as sources at each opamp input
+        at_product = _Network(parameters, plan.mode, code, np.array([abs(freq)]))
+        rhs = np.zeros((1, at_product.matrix.shape[1]), dtype=complex)
+        for opamp in OPAMPS:
+            channel, integrator = opamp[0], opamp[1]
+            term = cube[network.index(channel, f"s{integrator}")] / (3.0 * parameters.pair_scale_v ** 2)
+            rhs[0, at_product.index(channel, f"io{integrator}")] = _signed(term, freq)
+        response_im3 = at_product.solve(rhs)
+
+        # the gain from the pins that a wanted tone at the product's frequency meets
+        wanted = quadrature_inputs(freq)
+        linear = at_product.solve(at_product.excitation(wanted))
+        wanted_pins = at_product.pins(wanted, linear)
+        for channel in CHANNELS:
+            row = at_product.index(channel, "o2")
+            result[channel]["products"][product] = {
+                "freq_hz": freq,
+                "output": abs(response_im3[0, row]),
+                "gain": abs(linear[0, row] / wanted_pins[channel][0]),
+            }
+    return result
+
+
+def iip3_per_channel(parameters, plan, code=NOMINAL_CODE):
+    """Input intercept of each channel, the worse of its products, per tone in V peak at the pins.
+
+    The product is referred to the pins by the gain at its own frequency, and the intercept is
+    where it would equal the tones: sqrt(a1^2 a2 / im3) for 2 f1 - f2.
+    """
+    result = intermodulation(parameters, plan, code)
+    intercepts = {}
+    for channel, figures in result.items():
+        values = []
+        for product, item in figures["products"].items():
+            near, far = (figures["pin1"], figures["pin2"]) if product == (2, -1) else (figures["pin2"], figures["pin1"])
+            referred = item["output"] / item["gain"]
+            if not referred > 0:
+                raise ModelError(f"tone plan {plan.name}: the product {product} vanishes on {channel.upper()}")
+            values.append(math.sqrt(near ** 2 * far / referred))
+        intercepts[channel] = min(values)
+    return intercepts
+
+
+def dbv_rms(peak_v):
+    return 20.0 * math.log10(peak_v / math.sqrt(2.0))
+
+
+def iip3_dbv(parameters, plan, code=NOMINAL_CODE):
+    """The worse channel's intercept in dBV rms per tone at the pins."""
+    return dbv_rms(min(iip3_per_channel(parameters, plan, code).values()))
 
 
 # trim

@@ -24,7 +24,7 @@ UNIT_TT_OHM = model.RES_BODY_OHM_PER_UM * (UNIT_LENGTH_UM + model.RES_LENGTH_ADD
 # The groups that carry the opamp's offset (make offset-split), one side each. The operating point
 # is the schematic opamp's: the drawn one has the same devices and differs only in capacitance.
 OFFSET_DECK = "benches/offset_op.sp"
-OFFSET_FIGURES = ("gm_pair", "gds_pair", "gm_load", "id_load", "v_deg")
+OFFSET_FIGURES = ("gm_pair", "gds_pair", "id_pair", "gm_load", "id_load", "v_deg")
 OPAMP_NETLIST = "spice/opamp.spice"
 PAIR, CASCODE, LOAD = "xminp", "xmcasp", "xmloadp"
 DEGENERATION = ("xrdegp0", "xrdegp1", "xrdegp2")
@@ -59,16 +59,27 @@ def second_pole(gain_at_probe, phase_deg, dc_gain):
     return PROBE_HZ / math.tan(math.radians(excess))
 
 
-def opamp_offset_sigma(folder, header):
-    """Input offset sigma of one opamp from the kit's coefficients, the drawn sizes and an operating point."""
+def opamp_operating_point(folder, header):
+    """Operating point of the schematic opamp at the corner (benches/offset_op.sp)."""
     work = folder / "offset"
     work.mkdir(exist_ok=True)
     spiceinit(work)
     lines = (ROOT / OFFSET_DECK).read_text().splitlines()
     deck = work / "offset_op.sp"
     deck.write_text(f"{lines[0]}\n.include {header}\n" + "\n".join(lines[1:]) + "\n")
-    operating_point = read_figures(run_steady(deck, work), OFFSET_FIGURES)
+    return read_figures(run_steady(deck, work), OFFSET_FIGURES)
 
+
+def pair_scale_v(operating_point):
+    """The pair's tanh scale 2 n Ut, as 2 Id / gm of one device."""
+    gm, current = operating_point["gm_pair"], operating_point["id_pair"]
+    if not (gm > 0 and current > 0):
+        raise MeasurementError(f"the pair's operating point has gm {gm!r} and Id {current!r}")
+    return 2.0 * current / gm
+
+
+def opamp_offset_sigma(header, operating_point):
+    """Input offset sigma of one opamp from the kit's coefficients, the drawn sizes and an operating point."""
     coefficients = kit.mismatch_coefficients(kit.global_models(header))
     pair, cascode, load, *degeneration = kit.drawn_devices(ROOT / OPAMP_NETLIST, "opamp", (PAIR, CASCODE, LOAD) + DEGENERATION)
     if len({(unit.model, unit.w_um, unit.l_um, unit.mult) for unit in degeneration}) != 1:
@@ -82,7 +93,23 @@ def opamp_offset_sigma(folder, header):
     return model.input_offset_sigma_v(threshold(pair), threshold(cascode), threshold(load), resistor, operating_point)
 
 
-def model_parameters(blocks, code, temperature_c, load, offset_sigma_v):
+def corner_model(folder, header, netlist, code, temperature_c):
+    """Model parameters at the corner, lowpass-loaded and polyphase-loaded, from block runs at one code."""
+    blocks_folder = folder / "blocks"
+    blocks_folder.mkdir(exist_ok=True)
+    spiceinit(blocks_folder)
+    deck = blocks_folder / "blocks.sp"
+    deck.write_text(bench_deck("benches/model_blocks.sp", code, header, netlist))
+    blocks = read_figures(run(deck, blocks_folder), BLOCK_FIGURES)
+
+    operating_point = opamp_operating_point(folder, header)
+    offset_sigma_v = opamp_offset_sigma(header, operating_point)
+    scale = pair_scale_v(operating_point)
+    return tuple(model_parameters(blocks, code, temperature_c, load, offset_sigma_v, scale)
+                 for load in ("lowpass", "polyphase"))
+
+
+def model_parameters(blocks, code, temperature_c, load, offset_sigma_v, pair_scale_v):
     """Model parameters from the block figures, with the opamp loaded as in lowpass or polyphase mode."""
     suffix = "_pp" if load == "polyphase" else ""
     dc_gain = blocks["dc_gain" + suffix]
@@ -101,6 +128,7 @@ def model_parameters(blocks, code, temperature_c, load, offset_sigma_v):
         tgate_off_f=blocks["tgate_off_f"],
         res_end_f_per_um=blocks["res_end_f"] / (UNIT_LENGTH_UM + model.RES_CAP_LENGTH_ADD_UM),
         offset_sigma_v=offset_sigma_v,
+        pair_scale_v=pair_scale_v,
         noise_v_rthz=blocks["noise_v_rthz"],
         code_ref=code,
         temperature_k=temperature_c + 273.15,
@@ -124,18 +152,9 @@ def main():
         if "image_db" not in figures:
             raise MeasurementError(f"no transistor image figure: {missing.get('image_db', 'not measured')}")
 
-        # blocks at that code
-        blocks_folder = folder / "blocks"
-        blocks_folder.mkdir(exist_ok=True)
-        spiceinit(blocks_folder)
-        deck = blocks_folder / "blocks.sp"
-        deck.write_text(bench_deck("benches/model_blocks.sp", result.code, header, netlist))
-        blocks = read_figures(run(deck, blocks_folder), BLOCK_FIGURES)
-
-        # model, lowpass figures with the lowpass load and polyphase ones with the polyphase load
-        offset_sigma_v = opamp_offset_sigma(folder, header)
-        lowpass = model_parameters(blocks, result.code, temperature_c, "lowpass", offset_sigma_v)
-        polyphase = model_parameters(blocks, result.code, temperature_c, "polyphase", offset_sigma_v)
+        # blocks at that code, then the model with the lowpass load for lowpass figures and the
+        # polyphase load for polyphase ones
+        lowpass, polyphase = corner_model(folder, header, netlist, result.code, temperature_c)
         model_trim = model.trim(lowpass)
         model_figures = {
             "model_image_db": model.image_db(polyphase, result.code),
@@ -144,6 +163,9 @@ def main():
             "model_offset_mv": model.offset_mv(lowpass),
             "model_input_noise_uv": model.input_noise_uv(lowpass, result.code),
         }
+        parameters = {model.LOWPASS: lowpass, model.POLYPHASE: polyphase}
+        intercepts = {f"iip3_{plan.name}_dbv": model.iip3_dbv(parameters[plan.mode], plan, result.code)
+                      for plan in model.TONE_PLANS}
     except (MeasurementError, NetlistError, SimulationError, TrimError, model.ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -159,6 +181,7 @@ def main():
     print(f"opamp_cin_ff = {1e15 * lowpass.cin_f:.1f}")
     print(f"opamp_noise_nv = {1e9 * lowpass.noise_v_rthz:.3f}")
     print(f"opamp_offset_sigma_mv = {1e3 * lowpass.offset_sigma_v:.4f}")
+    print(f"pair_scale_mv = {1e3 * lowpass.pair_scale_v:.3f}")
     print(f"trim_code = {result.code}")
     print(f"model_trim_code = {model_trim.code}")
     for name in ("image_db", "lp_f3db_mhz", "pp_centre_mhz"):
@@ -166,6 +189,8 @@ def main():
             print(f"{name} = {figures[name]:.4f}")
     for name, value in model_figures.items():
         print(f"{name} = {value:.4f}")
+    for name, value in intercepts.items():
+        print(f"{name} = {value:.3f}")
     print(f"image_error_db = {abs(model_figures['model_image_db'] - figures['image_db']):.4f}")
     for name in ("lp_f3db", "pp_centre"):
         if f"{name}_mhz" in figures:

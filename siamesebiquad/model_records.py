@@ -1,4 +1,4 @@
-"""Model records too long for CI: the mismatch yield of image attenuation and the whole code range."""
+"""Model records too long for CI: the mismatch yield of image attenuation, IIP3 and the whole code range."""
 
 import os
 import statistics
@@ -8,9 +8,8 @@ from pathlib import Path
 
 from . import model
 from .errors import MeasurementError, NetlistError, SimulationError, TrimError
-from .model_bench import BLOCK_FIGURES, model_parameters, opamp_offset_sigma, read_figures
-from .spice import run, spiceinit
-from .trimmed import bench_deck
+from .model_bench import corner_model
+from .spice import spiceinit
 
 SAMPLES = 1000
 FIRST_SEED = 1
@@ -45,10 +44,28 @@ def offset_spread(lowpass):
     return {channel: 3.0 * statistics.pstdev(values) for channel, values in offsets.items()}
 
 
+def intercepts(lowpass, polyphase, code):
+    """IIP3 of every tone plan in dBV rms per tone at the pins, each with its mode's load."""
+    parameters = {model.LOWPASS: lowpass, model.POLYPHASE: polyphase}
+    return {plan.name: model.iip3_dbv(parameters[plan.mode], plan, code) for plan in model.TONE_PLANS}
+
+
+def intercept_spread(lowpass, polyphase):
+    """Each tone plan's IIP3 over the samples, each at the code that its own search finds."""
+    values = {plan.name: [] for plan in model.TONE_PLANS}
+    for seed in range(FIRST_SEED, FIRST_SEED + SAMPLES):
+        sample = model.draw_mismatch(lowpass, seed)
+        code = model.trim(sample).code
+        for name, value in intercepts(sample, polyphase_load(sample, polyphase), code).items():
+            values[name].append(value)
+    return values
+
+
 def code_range(lowpass, polyphase):
     rows = []
     for code in range(2 ** len(lowpass.bit_units)):
-        rows.append((code, model.image_db(polyphase, code), model.lp_f3db_mhz(lowpass, code), model.lag_deg(lowpass, code)))
+        rows.append((code, model.image_db(polyphase, code), model.lp_f3db_mhz(lowpass, code), model.lag_deg(lowpass, code),
+                     intercepts(lowpass, polyphase, code)))
     return rows
 
 
@@ -61,17 +78,13 @@ def main():
     spiceinit(folder)
 
     try:
-        deck = folder / "blocks.sp"
-        deck.write_text(bench_deck("benches/model_blocks.sp", BLOCK_CODE, header, netlist))
-        blocks = read_figures(run(deck, folder), BLOCK_FIGURES)
-        offset_sigma_v = opamp_offset_sigma(folder, header)
-        lowpass = model_parameters(blocks, BLOCK_CODE, temperature_c, "lowpass", offset_sigma_v)
-        polyphase = model_parameters(blocks, BLOCK_CODE, temperature_c, "polyphase", offset_sigma_v)
+        lowpass, polyphase = corner_model(folder, header, netlist, BLOCK_CODE, temperature_c)
         rows = code_range(lowpass, polyphase)
-        images = failures = spread = None
+        images = failures = spread = linearity = None
         if corner == "tt":
             images, failures = mismatch_yield(lowpass, polyphase)
             spread = offset_spread(lowpass)
+            linearity = intercept_spread(lowpass, polyphase)
         analytic = model.offset_per_channel_mv(lowpass)
     except (MeasurementError, NetlistError, SimulationError, TrimError, model.ModelError) as error:
         print(f"model_records: {error}", file=sys.stderr)
@@ -100,6 +113,10 @@ def main():
             lines.append(f"| seed {seed} failed | {reason} |")
         for channel in model.CHANNELS:
             lines.append(f"| output offset {channel.upper()}, 3 sigma of the samples | {spread[channel]:.2f} mV |")
+        for name, values in linearity.items():
+            lines.append(f"| IIP3 {name}, lowest and median of the samples | {min(values):.2f} and"
+                         f" {statistics.median(values):.2f} dBV |")
+            print(f"iip3_{name}_samples_min_dbv = {min(values):.3f}")
         lines.append("")
         print(f"samples_failed = {len(failures)}")
         if values:
@@ -108,15 +125,20 @@ def main():
     lines.append(f"Output offset at 3 sigma from the opamp's input offset sigma of {1e3 * lowpass.offset_sigma_v:.3f} mV:"
                  f" {analytic['i']:.2f} mV on I and {analytic['q']:.2f} mV on Q.")
     lines.append("")
-    lines += ["Over the whole code range:", "", "| Code | Image (dB) | Lowpass -3 dB (MHz) | Lag at 7.5 MHz (deg) |",
-              "|---|---|---|---|"]
-    for code, image, corner_mhz, lag in rows:
-        lines.append(f"| {code} | {image:.2f} | {corner_mhz:.3f} | {lag:.2f} |")
+    names = [plan.name for plan in model.TONE_PLANS]
+    lines += ["Over the whole code range (IIP3 in dBV rms per tone at the pins):", "",
+              "| Code | Image (dB) | Lowpass -3 dB (MHz) | Lag at 7.5 MHz (deg) | " + " | ".join(f"IIP3 {name}" for name in names) + " |",
+              "|---|---|---|---|" + "---|" * len(names)]
+    for code, image, corner_mhz, lag, linear in rows:
+        lines.append(f"| {code} | {image:.2f} | {corner_mhz:.3f} | {lag:.2f} | "
+                     + " | ".join(f"{linear[name]:.2f}" for name in names) + " |")
     lines.append("")
     (folder / "records.md").write_text("\n".join(lines))
     print(f"image_min_over_codes_db = {min(row[1] for row in rows):.3f}")
     print(f"lp_f3db_code0_mhz = {rows[0][2]:.3f}")
     print(f"lp_f3db_code31_mhz = {rows[-1][2]:.3f}")
+    for name in names:
+        print(f"iip3_{name}_min_over_codes_dbv = {min(row[4][name] for row in rows):.3f}")
     return 0
 
 

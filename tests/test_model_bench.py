@@ -33,8 +33,8 @@ def test_parameters_follow_the_block_figures():
         "dc_gain_pp": 8000.0, "gain_10meg_pp": 13.5, "phase_10meg_pp": -89.0, "noise_v_rthz": 5.5e-9,
         "bus_code0_f": 50e-15, "tgate_on_f": 30e-15, "tgate_off_f": 10e-15, "res_end_f": 4e-15,
     }
-    lowpass = model_bench.model_parameters(blocks, 13, 27.0, "lowpass", 0.6e-3)
-    polyphase = model_bench.model_parameters(blocks, 13, 27.0, "polyphase", 0.6e-3)
+    lowpass = model_bench.model_parameters(blocks, 13, 27.0, "lowpass", 0.6e-3, 0.07)
+    polyphase = model_bench.model_parameters(blocks, 13, 27.0, "polyphase", 0.6e-3, 0.07)
     assert lowpass.r_scale == pytest.approx(1.1)
     assert lowpass.cf_unit_f == pytest.approx(1.3e-12 / 31)
     assert lowpass.gbw_hz == pytest.approx(130e6) and polyphase.gbw_hz == pytest.approx(135e6)
