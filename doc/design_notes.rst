@@ -579,6 +579,27 @@ Offset with a typed-in pair
    degeneration 9% and the cascodes 5%, and the output offset 7.05 mV at
    3 sigma (``signoff sim`` of ``model`` at tt, commit 1d84960).
 
+Intercept from the pair's tanh
+   The model puts the cubic term of the input pair's tanh at each opamp's
+   input, with the tanh scale 2 Id / gm of one pair device from an operating
+   point of the schematic opamp (``benches/offset_op.sp``). At tt that scale
+   is 134 mV, not the 52 to 70 mV of a pair in weak inversion: each side
+   carries 143 uA, so the pair runs in moderate inversion (gm/Id of
+   14.9 per volt). A DC sweep of the drawn pair alone at tt, with an ideal
+   tail of 286 uA and its drains at the operating point's 0.974 V, fitted
+   with odd terms to the 7th over +-30, +-50 and +-100 mV, gives a cubic
+   coefficient of 19.5 per volt squared against the tanh's 18.5, so the
+   tanh term is right to 5% (0.2 dB of intercept). This sweep was run by
+   hand once and is not part of CI. The linear network also holds: at the
+   tones and products of both transistor runs, the model's summing-node
+   voltages at every opamp lie within 0.4 dB of the transistors' AC run
+   (commit b6708c8, tt, code 13). What is left is the rest of the
+   circuit's weak nonlinearity, which the model does not carry (the output
+   stage, the even-order common-mode terms, the pair's capacitances). It
+   lowers the transistors' intercept in band by about 1.5 dB against the
+   model's and raises it out of band by about 1.3 dB, where it partly
+   cancels the pair's term. It was not split further.
+
 Loop-gain probe files
    ``loopgain`` wrote the probe files of every mode and code under the same
    names, so only the last case was left for the datasheet's loop-gain plot.
@@ -680,6 +701,31 @@ Row order and wall time
    started at 107 and 113 s and ran 202 and 160 s. signoff queues runs in
    the order of the rows, and the swing rows stood last. They now stand first
    among the project rows of both configurations.
+
+Two-tone step
+   The first two-tone runs capped the step at 1 ns. In band the step then
+   stayed at the cap, but out of band (10 and 22 MHz) ngspice's truncation
+   control took 0.3 to 0.7 ns steps that followed the signal, and its error
+   became intermodulation: the lowpass case read 20.05 and 20.29 dBV on outI
+   and outQ at the lower level, where fixed steps of 0.25 and 0.125 ns both
+   read 19.08 dBV on each (commit b6708c8, tt, by hand in the run folder).
+   The lowpass case now steps 0.25 ns, the polyphase case 1 ns (0.5 ns reads
+   within 0.02 dB), and the bench refuses a capture in which any step after
+   settling departs from the set step by more than 1%, the last step to the
+   stop time excepted. With fixed steps the lowpass window could shrink to
+   two periods of 2 MHz after 1 us of settling, which reads the same as four
+   periods after 2 us.
+
+Two-tone levels
+   The upper level first put the largest opamp output at 0.9 V peak
+   differential in both cases. Out of band the pair's input at int1 reaches
+   0.17 of int1's output at 22 MHz, about 50 mV there against the pair's
+   134 mV tanh scale, so fifth-order terms bent the IM3 slope to 3.27 dB per
+   dB between the levels. The out-of-band case now runs 6 dB lower (0.45 V
+   at the largest output), and the intercept is read at the lower level of
+   each case, the upper one giving the slope. The in-band polyphase products
+   at the lower level lie near -117 dBV at the output, and two windows 0.5 us
+   apart read them within 2.5%, so the settling check allows 5%.
 
 Harmonics above those fitted
    The first ``swing`` fit carried 15 harmonics and refused any capture whose

@@ -241,13 +241,15 @@ table say what each run has shown so far.
      - high
      - The tanh term at each opamp input in the model, and a transistor
        two-tone run out of band.
-     - Not built yet, listed as ``iip3_model`` in ``signoff/pending``.
+     - The ``twotone`` bench at tt and the ``iip3_model_error`` row; the
+       ``model`` bench's four IIP3 rows at every corner (below).
    * - U4
      - Default tolerances would let the IM3 slope measure solver error.
      - medium
      - Tight tolerances, whole cycles, a DFT with a pytest on a known cubic.
-     - The ``swing`` bench uses them now (``tests/test_swing.py``); the
-       two-tone runs are not built yet (``iip3_model``).
+     - The ``swing`` bench and the ``twotone`` bench, whose fit has a pytest
+       on a known cubic (``tests/test_twotone.py``); the ``iip3_im3_slope``
+       row.
    * - U5
      - A second section with the first section's Ri has 1.3 dB of lowpass
        gain, and the first int1 then drives 2.5 kOhm.
@@ -281,7 +283,8 @@ table say what each run has shown so far.
      - medium
      - Out-of-band tones on the image side, and a model that refuses an IM3
        bin outside the passband.
-     - Not built yet, listed as ``iip3_model`` in ``signoff/pending``.
+     - ``tests/test_twotone.py`` on the tone plan; the ``iip3_outband_pp``
+       row.
    * - W1
      - On standard devices the tail has 72 to 81 mV of margin at
        ss_cold_low with the input 50 mV high, against 100 mV.
@@ -465,8 +468,8 @@ V1 to V3 and W1 to W5, on the standard devices
    schematic). V1: ``lp_offset_i`` and ``lp_offset_q`` read 7.49 and
    7.20 mV at 3 sigma, inside the 11.4 mV budget; the split by device group
    is in the design notes (``make offset-split`` at commit b013a24, the same
-   pair and loads). V2 is covered below with T4, and V3 belongs to the IIP3
-   work, not built yet. W1: least tail margin 116.3 mV at
+   pair and loads). V2 is covered below with T4, and V3 below with
+   U3 and U4. W1: least tail margin 116.3 mV at
    slow_cold and 102.3 mV at ss_cold_low. W2: THD at full swing -81.59,
    -83.06 and -76.18 dB at slow_cold, ss_cold_low and ff_lowv_hot, with 77,
    76 and 46 mV above the output devices' Vdsat; noise 119.7 uV. W3: DC gain
@@ -489,7 +492,28 @@ T3, T4, V1 and V2, from the CI run of commit 802d212
    kit's coefficients and the netlist's sizes, beside the ``offset``
    bench's 7.49 and 7.20 mV over 30 samples.
 
-U3, U4, U5
-   Not built yet, and listed in ``signoff/pending`` (``iip3_model`` and
-   ``cascade_biquad``). The ``swing`` bench already uses U4's tolerances and
-   DFT test.
+U3, U4 and V3, two-tone intercept
+   U3: the model puts the pair's tanh term at each opamp input, with a tanh
+   scale of 134, 104 and 161 mV (2 Id / gm) at tt, slow_cold and fast_hot,
+   and reads IIP3 of 28.4 / 26.8 / 29.2 dBV in band in polyphase mode,
+   35.9 / 34.5 / 36.3 dBV in band in lowpass mode, 50.5 / 49.0 / 50.8 dBV
+   out of band in polyphase mode and 17.8 / 16.5 / 17.9 dBV out of band in
+   lowpass mode (``signoff sim`` of ``model`` at each corner, extracted
+   opamp, the sources of commit b6708c8). The ``twotone`` bench at tt reads
+   26.9 dBV in band (polyphase) and 19.1 dBV out of band (lowpass), so the
+   model is 1.51 dB above and 1.31 dB below the transistors
+   (``iip3_model_error``, ``signoff sim`` of ``twotone`` at tt on the
+   sources of the commit after b6708c8). U4: both transistor cases use
+   reltol 1e-6, vntol 1 nV, fixed steps of 1 ns (polyphase) and 0.25 ns
+   (lowpass), and whole periods of the tones' common frequency, and the IM3
+   slope between the levels is 3.10 to 3.14 (polyphase) and 3.05 (lowpass)
+   dB per dB. The step had to be fixed below the truncation control's own
+   choice out of band (design notes). V3: the polyphase out-of-band tones are
+   blockers at -10 and -22 MHz, and the model refuses the wanted-side plan,
+   whose product lies at -2 MHz (``tests/test_twotone.py``). The model's
+   out-of-band polyphase figure is high (about 50 dBV) because the blockers
+   reach int1 through the 131 kOhm polyphase Ri and are attenuated before
+   the pairs see them.
+
+U5
+   Not built yet, and listed in ``signoff/pending`` (``cascade_biquad``).

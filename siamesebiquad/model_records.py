@@ -113,10 +113,10 @@ def main():
             lines.append(f"| seed {seed} failed | {reason} |")
         for channel in model.CHANNELS:
             lines.append(f"| output offset {channel.upper()}, 3 sigma of the samples | {spread[channel]:.2f} mV |")
-        for name, values in linearity.items():
-            lines.append(f"| IIP3 {name}, lowest and median of the samples | {min(values):.2f} and"
-                         f" {statistics.median(values):.2f} dBV |")
-            print(f"iip3_{name}_samples_min_dbv = {min(values):.3f}")
+        for name, sample_dbv in linearity.items():
+            lines.append(f"| IIP3 {name}, lowest and median of the samples | {min(sample_dbv):.2f} and"
+                         f" {statistics.median(sample_dbv):.2f} dBV |")
+            print(f"iip3_{name}_samples_min_dbv = {min(sample_dbv):.3f}")
         lines.append("")
         print(f"samples_failed = {len(failures)}")
         if values:

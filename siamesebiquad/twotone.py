@@ -262,6 +262,7 @@ def run_level(case, plan, work, header, netlist, vdd, code, drive, step):
             f"{plan.name}: the products differ by {100 * drift:.1f}% between windows {DRIFT_SHIFT_S * 1e6:g} us apart,"
             f" above {100 * MAX_DRIFT:g}%: the capture is not settled"
         )
+    window = data["scale"] >= case.settle_s
     peak = max(float(np.abs(data[f"{key}_{channel}"][window]).max()) for key in ("o1", "out") for channel in CHANNELS)
     return {"figures": figures, "drift": drift, "peak": peak, "seconds": time.monotonic() - started}
 

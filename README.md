@@ -67,6 +67,11 @@ tt / slow_cold / fast_hot.
 | model against transistors, image | at most 1.5 dB | | 0.009 dB worst (slow_cold) | `model` |
 | model against transistors, lowpass corner (own row) | within 1% | | +0.09 to +0.15% | `model` |
 | model against transistors, polyphase centre (own row) | within 1% | | -0.02 to +0.02% | `model` |
+| two-tone IIP3, polyphase in band, transistors at tt (own row) | at least 20 dBV | | 26.92 dBV | `twotone` |
+| two-tone IIP3, lowpass out of band, transistors at tt (own row) | at least 15 dBV | | 19.08 dBV | `twotone` |
+| model against transistors, IIP3 (own row) | within 2 dB | | 1.51 dB (polyphase in band) | `twotone` |
+| two-tone IIP3 on the model, in band (own rows) | at least 20 dBV | | 26.77 dBV (polyphase, slow_cold) | `model` |
+| two-tone IIP3 on the model, out of band (own rows) | at least 15 dBV | | 16.48 dBV (lowpass, slow_cold) | `model` |
 
 Image figures are the worse of outI and outQ, and the lowpass corner and
 polyphase centre are read from the channel farther from its target. The
@@ -240,6 +245,57 @@ ff_lowv_hot, polyphase) and comes from the bottom of the swing, where the
 output NMOS keeps only 43 to 46 mV above its Vdsat at ff_lowv_hot and its
 output conductance rises. Before vcm went from 3/8 to 11/29 of VDD,
 ff_lowv_hot read -74.85 dB with 0.133 V at the bottom (design notes).
+
+## Two-tone intercept
+
+IIP3 is given per tone as a differential level at the macro's pins in dBV
+rms, for the worse of the two third-order products and of outI and outQ,
+with each product referred to the pins by the gain at its own frequency.
+The model (`siamesebiquad/model.py`) puts the cubic term of each input
+pair's tanh at its opamp's input, with the tanh scale 2 Id / gm of one pair
+device from the operating point at the corner, solves the network at both
+tones, forms each opamp input's cube at the product's frequency and solves
+again there. Its tone plans are in band at 1.9 and 2.1 MHz (products at 1.7
+and 2.3 MHz; in polyphase mode complex tones with Q lagging I) and out of
+band at 10 and 22 MHz (product at 2 MHz), where the polyphase tones sit on
+the image side at -10 and -22 MHz so that the product lands at +2 MHz. The
+model refuses a product outside the passband. The `model` bench prints the
+four figures at each corner at the transistors' code (`signoff sim` of
+`model` on the sources of commit b6708c8, extracted opamp):
+
+| Corner | Polyphase in band | Lowpass in band | Polyphase out of band | Lowpass out of band | Tanh scale |
+|---|---|---|---|---|---|
+| tt | 28.43 dBV | 35.94 dBV | 50.49 dBV | 17.77 dBV | 134 mV |
+| slow_cold | 26.77 dBV | 34.54 dBV | 48.99 dBV | 16.48 dBV | 104 mV |
+| fast_hot | 29.17 dBV | 36.30 dBV | 50.84 dBV | 17.93 dBV | 161 mV |
+
+The `twotone` bench (`siamesebiquad/twotone.py`) runs the tester's search at
+tt and then two-tone transients of the whole macro at two levels 10 dB apart,
+polyphase in band and lowpass out of band, side by side with the block runs
+that feed the model at the same code. The upper level puts the largest opamp
+output at 0.9 V (polyphase) or 0.45 V (lowpass) peak differential with the
+tones in phase. The transients use reltol 1e-6, vntol 1 nV and a fixed step
+of 1 ns (polyphase) or 0.25 ns (lowpass) that every step after settling must
+take, settle 6 us or 1 us, and fit every multiple of the tones' common
+frequency (100 kHz or 2 MHz) over whole periods by least squares on the
+simulator's points. The intercept is read at the lower level, and the slope
+between the levels must lie within 0.3 dB per dB of 3. On the sources of the
+commit after b6708c8 (`signoff sim` of `twotone` at tt, code 13, extracted
+opamp):
+
+| Case | Upper level | Lower level | IM3 slope | Model | Transient wall time |
+|---|---|---|---|---|---|
+| polyphase, +1.9 and +2.1 MHz | 26.24 dBV | 26.92 dBV | 3.10 to 3.14 | 28.43 dBV | 212 s a level |
+| lowpass, 10 and 22 MHz | 18.84 dBV | 19.08 dBV | 3.05 | 17.77 dBV | 107 to 112 s a level |
+
+The tones sit at -9.8 and -19.8 dBV at the pins in band, and -10.8 and
+-20.8 dBV out of band. The model reads 1.51 dB above the transistors in band
+and 1.31 dB below out of band; the linear network agrees within 0.4 dB at
+every opamp input, and the pair's cubic from a DC sweep within 5% of the
+tanh, so the rest is nonlinearity the model does not carry (design notes).
+The reference paper gives 1.7 and 3.3 dBV in band and 9.8 and 11.2 dBV out
+of band. `make model-records` adds IIP3 over every code at each corner and
+over 1000 mismatch samples at tt.
 
 ## Run time
 
