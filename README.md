@@ -138,11 +138,17 @@ search does not reach at those corners. The integrator bench holds no Rc
 and its opamp is today's, so Rc's change since does not move it.
 
 Records too long for CI use the model: `make model-records` writes
-`doc/model_records.md`, made at commit 936b375 with the design of this
+`doc/model_records.md`, made at commit ebb11d5 with the design of this
 README. 1000 mismatch samples at tt, each trimmed by the search on itself,
 gave 100% yield against both 27 and 30 dB (worst 35.45 dB, median
 36.17 dB), and their drawn opamp offsets give 7.06 and 6.75 mV of output
-offset at 3 sigma on I and Q, beside the model's own 7.05 mV.
+offset at 3 sigma on I and Q, beside the model's own 7.05 mV. Their two-tone
+intercepts at their own codes are no lower than 28.42, 35.89, 50.49 and
+17.75 dBV (polyphase and lowpass in band, polyphase and lowpass out of
+band). Over all 32 codes the lowest intercepts are 25.56 dBV in band
+(polyphase, code 8) and 15.61 dBV out of band (lowpass, code 31, where the
+Miller replicas give the lowest GBW), both at slow_cold, whose search finds
+code 3.
 
 ### Common mode and tail headroom
 
