@@ -33,7 +33,8 @@ specification's four devices only (`nfet_01v8`, `pfet_01v8`, `res_high_po`,
 every row of `signoff/siamesebiquad.toml` simulates its extracted netlist in
 all four positions, with Magic's fingers merged into instances of the
 finger's width and a multiplier (`layout/merge_fingers.py`). The extracted
-column is the CI run of commit 802d212 (`.ci/run` on a clean clone with an
+column is the CI run of commit 802d212, whose rows read the same in the CI
+run of commit 19de880 (`.ci/run` on a clean clone with an
 empty HOME, SIGNOFF PASS for the macro and the opamp, SIGNOFF OPEN for the
 crossings on their arithmetic row only). The schematic column is
 `signoff sim` of `trimmed` and `loopgain` with `--schematic` on the sources
@@ -305,17 +306,23 @@ over 1000 mismatch samples at tt.
 
 ## Run time
 
-The whole of `.ci/run` on a clean clone of commit 802d212 with an empty
-HOME, alone on this machine (8 cores), took 14 min 24 s of wall time and
-90.2 min of CPU time (5162.1 s user and 250.6 s system, `/usr/bin/time -v`)
+The whole of `.ci/run` on a clean clone of commit 19de880 with an empty
+HOME, alone on this machine (8 cores), took 11 min 60 s of wall time and
+76.1 min of CPU time (4332.0 s user and 234.5 s system, `/usr/bin/time -v`)
 and ended with exit status 0. `make signoff` writes each configuration's
 share to `build/run-times.txt`:
 
 | Configuration | Wall | CPU (user and system of its runs) |
 |---|---|---|
-| `signoff/siamesebiquad.toml` | 553 s | 58.9 min |
-| `signoff/crossings.toml` | 264 s | 29.1 min |
-| `signoff/opamp.toml` | 32 s | 1.9 min |
+| `signoff/siamesebiquad.toml` | 484 s | 53.2 min |
+| `signoff/crossings.toml` | 192 s | 20.8 min |
+| `signoff/opamp.toml` | 29 s | 1.6 min |
+
+The `twotone` bench stands first in the macro's configuration, and its four
+transients took 155, 157, 116 and 111 s in that run, side by side. The run
+took 14 min less CPU time than the CI run of commit 802d212 (90.2 min, 14 min
+24 s wall) with the `twotone` bench added, and every row's worst figure that both runs
+give is the same; the machine's speed between the two runs was not measured.
 
 The rest, about 15 s, is the unit tests and the layout with its extraction.
 Two cores would need at least 45 min, half the CPU time. The six
