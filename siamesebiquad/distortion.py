@@ -24,6 +24,15 @@ MIN_TONE_FRACTION = 0.1
 MAX_DRIFT_DB = -90.0
 
 
+def trapezoid_weights(points):
+    """Each point's share of the window under the trapezoidal rule."""
+    steps = np.diff(points)
+    weights = np.zeros(points.size)
+    weights[:-1] += steps / 2
+    weights[1:] += steps / 2
+    return weights
+
+
 def harmonics(time, signal, freq, cycles, fitted=FITTED, counted=COUNTED, end=None):
     """Phasors of harmonics 1 to fitted over whole cycles ending at end (the last point), and the RMS misfit.
 
@@ -61,9 +70,7 @@ def harmonics(time, signal, freq, cycles, fitted=FITTED, counted=COUNTED, end=No
         )
 
     # weighted least squares on the harmonic series
-    weights = np.zeros(points.size)
-    weights[:-1] += steps / 2
-    weights[1:] += steps / 2
+    weights = trapezoid_weights(points)
     phase = 2 * np.pi * freq * (points - start)
     columns = [np.ones(points.size)]
     for order in range(1, fitted + 1):
@@ -162,9 +169,7 @@ def line_spectrum(time, signal, base_hz, top_hz, periods, end=None):
         )
 
     # weighted least squares, by the normal equations of a near-orthogonal basis
-    weights = np.zeros(points.size)
-    weights[:-1] += steps / 2
-    weights[1:] += steps / 2
+    weights = trapezoid_weights(points)
     phase = 2 * np.pi * base_hz * (points - start)
     orders = np.arange(1, count + 1)
     basis = np.empty((points.size, 2 * count + 1))

@@ -117,15 +117,19 @@ vdd vdd 0 {{vdd}}
 """
 
 
-def gain_deck(case, header, netlist, code):
-    """Small-signal gain at the tone, and the operating point as a start for the tight run."""
-    return deck_head(f"swing gain: mode {case.mode} at {case.freq:g} Hz", header, netlist, case.mode, code) + f"""
-* quadrature drive, Q lags I
+# unit differential AC drive at the sources, Q lagging I
+QUADRATURE_AC = """* quadrature drive, Q lags I
 vip inip_s cm dc 0 ac 0.5 0
 vin inin_s cm dc 0 ac 0.5 180
 vqp inqp_s cm dc 0 ac 0.5 -90
 vqn inqn_s cm dc 0 ac 0.5 90
+"""
 
+
+def gain_deck(case, header, netlist, code):
+    """Small-signal gain at the tone, and the operating point as a start for the tight run."""
+    return deck_head(f"swing gain: mode {case.mode} at {case.freq:g} Hz", header, netlist, case.mode, code) + f"""
+{QUADRATURE_AC}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -15,7 +15,7 @@ from .errors import CaptureError, MeasurementError, NetlistError, SimulationErro
 from .measure import check_capture
 from .model_bench import corner_model
 from .spice import bench_setup, nodeset_text, read_nodes, read_wrdata, run_steady, spiceinit
-from .swing import TOLERANCES, deck_head
+from .swing import QUADRATURE_AC, TOLERANCES, deck_head
 from .trimmed import trim_search
 
 
@@ -95,11 +95,7 @@ ac lin 1 {abs(freq):.9g} {abs(freq):.9g}
 wrdata gain{index} {' '.join(name for name, _ in vectors)}""")
     saved = " ".join(node for channel in CHANNELS for pair in NODES[channel].values() for node in pair)
     return deck_head(f"two-tone gain: {plan.name}", header, netlist, case.mode, code) + f"""
-vip inip_s cm dc 0 ac 0.5 0
-vin inin_s cm dc 0 ac 0.5 180
-vqp inqp_s cm dc 0 ac 0.5 -90
-vqn inqn_s cm dc 0 ac 0.5 90
-
+{QUADRATURE_AC}
 .control
 set wr_singlescale
 set wr_vecnames
